@@ -1,0 +1,28 @@
+* pass band and selectivity at code 31, tones at 8 kHz and 2 kHz
+.include ../build/channel.spice
+.include ../cells/integrator.spice
+.include clocks.spice
+.include load.spice
+
+vdd vdd 0 {vdd}
+xdut vdd 0 iin iout vx phi1 phi2 phi1e hi hi hi hi hi lo lo lo lo hi lo comp_clk comp_out lo channel
+vhi hi 0 {vdd}
+vlo lo 0 0
+vcc comp_clk 0 0
+
+* 40 % of full scale in each tone, source with 1 Mohm and 1 pF
+iin 0 src sin(0 2u 8k) 
+iin2 0 src sin(0 2u 2k)
+xrs src 0 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs src 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+vin src iin 0
+
+.control
+tran 20n 1.125m
+let iout = -i(vam)
+let iin = i(vin)
+linearize iout iin
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt iout iin
+.endc

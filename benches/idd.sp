@@ -1,0 +1,23 @@
+* supply current, calibration idle, no input, code 31
+.include ../build/channel.spice
+.include ../cells/integrator.spice
+.include clocks.spice
+.include load.spice
+
+vdd vdd 0 {vdd}
+xdut vdd 0 iin iout vx phi1 phi2 phi1e hi hi hi hi hi lo lo lo lo hi lo comp_clk comp_out lo channel
+vhi hi 0 {vdd}
+vlo lo 0 0
+vcc comp_clk 0 0
+
+xrs iin 0 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs iin 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* taken from a transient, since a failed operating point would pass silently
+.tran 20n 117.1875u
+.meas tran idd_avg avg i(vdd) from=39.0625u to=117.1875u
+.control
+run
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc

@@ -1,0 +1,84 @@
+* stability of every feedback amplifier in its own loop, each loop broken at the amplifier input
+* the loops are rebuilt around the cells with the loads that they see in the channel, because a
+* loop inside a cell cannot be opened from a testbench: the dc path runs through 1 MH and the
+* ac test signal enters through 1 F at the amplifier input
+vdd vdd 0 {vdd}
+vlo lo 0 0
+vhi hi 0 {vdd}
+vvx vx 0 0.169
+vvg vg 0 1.2
+vvs vs 0 0.2
+i1 b1 0 2u
+i2 b2 0 2u
+i3 b3 0 2u
+i4 b4 0 2u
+vinj inj 0 dc 0 ac 1
+
+* memory while sampling: input device, hold capacitor, a copy and a ladder into its node
+x1 vdd 0 vx n1a vx v1 lo hi v1 b1 mota
+xch1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xsw1 n1 vdd ni1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi1 ni1 vg v1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcp1 vs vg c1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcs1 c1 vdd n1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld1 vs vg n1 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+l1 n1 n1a 1meg
+c1 inj n1a 1
+
+* memory while holding: unity-gain follower of h, driving two copies and a ladder
+x2 vdd 0 vx vx vx v2a hi lo v2 b2 mota
+xcp2 v2 vg c2 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcs2 c2 vdd vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcq2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xld2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xwv2 v2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+l2 v2 v2a 1meg
+c2 inj v2a 1
+
+* vx buffer: ladder dumps and switch junctions on its output
+x3 vdd 0 vx v3a v3 b3 ota
+xld3a v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xld3b v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xld3c v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xld3d v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xcl3 v3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+l3 v3 v3a 1meg
+c3 inj v3a 1
+
+* calibration stage in its reading phase, the auto-zero switch replaced by 1 Tohm for the dc point
+x4 vdd 0 vx q4a co4 b4 ota
+xr4 co4 s4 0 sky130_fd_pr__res_high_po w=0.35 l=401
+xc4 q4 s4 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+rdc4 co4 q4 1e12 noisy=0
+xcp4 vs vg c4 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcs4 c4 vdd s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+l4 q4 q4a 1meg
+c4 inj q4a 1
+
+.control
+ac dec 40 1 1g
+let t1 = -v(n1)/v(n1a)
+let t2 = -v(v2)/v(v2a)
+let t3 = -v(v3)/v(v3a)
+let t4 = -v(q4)/v(q4a)
+foreach loop t1 t2 t3 t4
+  let mag = db($loop)
+  let ph = 180/pi*cph($loop)
+  meas ac fc_$loop when mag=0
+  meas ac phc_$loop find ph when mag=0
+  let pm = 180 + phc_$loop
+  * the phase margin is read at the first unity-gain crossing
+  * the gain margin is the largest loop gain where the phase has passed -180, or, where it
+  * never does below 1 GHz, the loop gain at 1 GHz
+  let past = ph le -180
+  let worst = vecmax(mag * past - 400 * (1 - past))
+  if worst lt -399
+    let worst = mag[length(mag) - 1]
+  end
+  let gm = -worst
+  echo "pm_deg = $&pm"
+  echo "gm_db = $&gm"
+  let fc_khz = fc_$loop / 1000
+  echo "fc_khz = $&fc_khz"
+end
+.endc

@@ -1,0 +1,132 @@
+.subckt memory n v vxb vg ib track sample hold vdd vss
+
+* amplifier, its sampling pair holds n at vxb, its hold pair follows h
+xota vdd vss vxb n h v hold sample v ib mota
+
+* hold capacitor, only ever seen by one gate of the hold pair
+xch h vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, sized by settling with the ota
+
+* input device, one unit of the mirror
+* the always-on switch copies the drop of the steering switch in front of every copy device
+xsmi n vdd ni vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78 ; imax 12.5 uA at vg
+
+* track, opens early and takes the sample on h
+xsvh v track h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load
+xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.ends memory
+
+.subckt steer in target dump on off vss
+xst in on target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 150 ohm, matched by the input switch of each memory
+xsd in off dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends steer
+
+.subckt delay in out vdd vss
+
+* about 25 ns, so the vx switches of the phase-2 memories open after their hold switch
+xp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp4 out d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn4 out d3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+.ends delay
+
+.subckt inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends inverter
+
+.subckt int1 in sum fwd iout vxb vg iba ibb phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+
+* phase gating
+xd2 phi2 phi2d vdd vss delay
+xti tst tstb vdd vss inverter
+
+* a1 samples in phase 1, holds the state
+xa1 sum va1 vxb vg iba phi1e phi1 phi2 vdd vss memory
+
+* b1 samples a1 in phase 2 and gives it back in phase 1
+xb1 nb1 vb1 vxb vg ibb phi2 phi2d phi1 vdd vss memory
+
+* a1 copies: to b1, to the output
+* a copy floats outside its target phase, so the amplifier carries no dumped current
+xcab va1 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xsab oab phi2 nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcout va1 vg iout vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+
+* b1 copy into a1
+xcba vb1 vg oba vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xsba oba phi1 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* forward ladder on a1, into a2 in phase 2
+xfw va1 ofw vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
+xsfw ofw fwd vxb phi2 phi1 vss steer
+
+* input ladder with its shunt leg of ten units, into a1 in phase 1
+* the ladder takes 1/11 of iin, which sets the input coefficient a = 0.468 for unity gain at 8 kHz
+xin in oin vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
+xsin oin sum vxb phi1 phi2 vss steer
+xsh1 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh2 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh3 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh4 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh5 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh6 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh7 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh8 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh9 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh10 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+
+* damping on b1 own node, a series unit halves the ladder
+xdsr vb1 vg dtop vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xdp dtop odp vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
+xsdpa odp tstb odq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdpb odq phi2 nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdpc odp phi1 vxb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdpd odp tst vxb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads
+xwsum sum vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xwnb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.ends int1
+
+.subckt int2 sum fbk vxb vg iba ibb phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+
+* phase gating
+xd2 phi2 phi2d vdd vss delay
+xti tst tstb vdd vss inverter
+
+* a2 samples in phase 2, clocked opposite to a1
+xa2 sum va2 vxb vg iba phi2 phi2d phi1 vdd vss memory
+
+* b2 tracks a2 in phase 1
+xb2 nb2 vb2 vxb vg ibb phi1e phi1 phi2 vdd vss memory
+
+* a2 copy into b2
+xcab va2 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xsab oab phi1 nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* b2 copy into a2
+xcba vb2 vg oba vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xsba oba phi2 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* resonator feedback ladder on b2 while it tracks, into a1 in phase 1
+xfb vb2 ofb vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
+xsfba ofb tstb ofq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfbb ofq phi1 fbk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfbc ofb phi2 vxb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfbd ofb tst vxb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads
+xwsum sum vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xwnb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.ends int2

@@ -1,0 +1,665 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root scripts measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+set fs 256e3
+set period [expr {1.0 / $fs}]
+set scratch /tmp/measure-tests-[pid]
+file mkdir $scratch
+set env(SIGNOFF_DIR) $scratch
+
+set passed 0
+set failed 0
+set known {}
+set misses [file join $root tests known_misses.txt]
+if {[file exists $misses]} {
+    set channel [open $misses r]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] ne ""} {
+            lappend known [string trim $line]
+        }
+    }
+    close $channel
+}
+
+# harness
+
+proc test {name body} {
+    global passed failed known
+    if {[catch {uplevel #0 $body} message]} {
+        if {$name in $known} {
+            puts "miss $name"
+        } else {
+            puts "FAIL $name: $message"
+            incr failed
+        }
+    } else {
+        puts "ok $name"
+        incr passed
+    }
+}
+
+proc near {actual expected tolerance what} {
+    if {![measure::finite $actual] || abs($actual - $expected) > $tolerance} {
+        error "$what is $actual, expected $expected within $tolerance"
+    }
+}
+
+proc refuses {body what {pattern *}} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "$what was accepted"
+    }
+    if {![string match $pattern $message]} {
+        error "$what was refused for another reason: $message"
+    }
+}
+
+# waveform files
+
+proc write_wave {name columns rows} {
+    set channel [open [file join $::scratch $name] w]
+    puts $channel " [join $columns {            }]"
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format " % .10e" $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc edit_wave {source target script} {
+    set lines [split [string trimright [read_text [file join $::scratch $source]] \n] \n]
+    set lines [apply [list lines $script] $lines]
+    set channel [open [file join $::scratch $target] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc rename_column {source target old} {
+    set lines [split [read_text [file join $::scratch $source]] \n]
+    lset lines 0 [regsub "\\m$old\\M" [lindex $lines 0] ${old}x]
+    set channel [open [file join $::scratch $target] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
+
+proc sine {amplitude frequency phase t} {
+    expr {$amplitude * sin(2.0 * $::pi * $frequency * $t + $phase)}
+}
+
+# post scripts as child processes
+
+proc post {script args} {
+    global root scratch
+    set stdout [file join $scratch stdout.txt]
+    set stderr [file join $scratch stderr.txt]
+    set command [list [info nameofexecutable] [file join $root scripts $script.tcl] {*}$args]
+    set status [catch {exec {*}$command >$stdout 2>$stderr} message options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code ne "CHILDSTATUS"} {
+            error "$script did not run: $message"
+        }
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    dict create code $code stdout [read_text $stdout] stderr [read_text $stderr]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc figures {script args} {
+    set result [post $script {*}$args]
+    if {[dict get $result code] != 0} {
+        error "$script exited [dict get $result code]: [string trim [dict get $result stderr]]"
+    }
+    set values {}
+    foreach line [split [string trim [dict get $result stdout]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![measure::finite $value]} {
+            error "$script printed \"$line\""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc rejected {script args} {
+    rejected_for * $script {*}$args
+}
+
+proc rejected_for {pattern script args} {
+    set result [post $script {*}$args]
+    set message [string trim [dict get $result stderr]]
+    if {[dict get $result code] == 0} {
+        error "$script exited 0 with \"[string trim [dict get $result stdout]]\""
+    }
+    if {$message eq ""} {
+        error "$script failed without a message"
+    }
+    if {![string match $pattern $message]} {
+        error "$script failed for another reason: $message"
+    }
+    if {[regexp -line {^\w+ = } [dict get $result stdout]]} {
+        error "$script printed a figure while failing"
+    }
+}
+
+try {
+
+    # library: tables and sampling
+
+    write_wave table.txt {time iout iin} {{0 1 -1} {1e-6 2 -2} {3e-6 0 -4}}
+
+    test table_columns {
+        set table [measure::read_table $scratch/table.txt]
+        if {[measure::column $table iin] != {-1.0000000000e+00 -2.0000000000e+00 -4.0000000000e+00}} {
+            error "iin read as [measure::column $table iin]"
+        }
+        refuses {measure::column $table iref} "a missing column"
+    }
+
+    test interpolation_between_rows {
+        set table [measure::read_table $scratch/table.txt]
+        set times [measure::timebase $table]
+        set iout [measure::column $table iout]
+        near [measure::interpolate $times $iout 0.5e-6] 1.5 1e-12 "iout at 0.5 us"
+        near [measure::interpolate $times $iout 2.5e-6] 0.5 1e-12 "iout at 2.5 us"
+        near [measure::interpolate $times $iout 3e-6] 0.0 1e-12 "iout at the last row"
+        set samples [measure::sample $times $iout 0.5e-6 1e-6 3]
+        foreach value $samples expected {1.5 1.5 0.5} {
+            near $value $expected 1e-12 "sampled iout"
+        }
+        near [measure::interpolate {0 1 3} {1 2 0} 2] 1.0 1e-12 "integer rows at 2"
+    }
+
+    test sample_outside_range {
+        set table [measure::read_table $scratch/table.txt]
+        set times [measure::timebase $table]
+        set iout [measure::column $table iout]
+        refuses {measure::interpolate $times $iout -0.1e-6} "a time before the file"
+        refuses {measure::interpolate $times $iout 3.01e-6} "a time after the file"
+        refuses {measure::sample $times $iout 0 1e-6 5} "a sample count past the file"
+    }
+
+    test time_must_increase {
+        write_wave backward.txt {time iout} {{0 1} {2e-6 2} {1e-6 3}}
+        refuses {measure::timebase [measure::read_table $scratch/backward.txt]} "a decreasing time"
+    }
+
+    test table_refuses_bad_files {
+        refuses {measure::read_table $scratch/absent.txt} "a missing file"
+        set channel [open $scratch/headless.txt w]
+        puts $channel " 0.0 1.0\n 1.0 2.0"
+        close $channel
+        refuses {measure::read_table $scratch/headless.txt} "a file without a header"
+        write_wave empty.txt {time iout} {}
+        refuses {measure::read_table $scratch/empty.txt} "a header without rows"
+        write_wave twice.txt {time iout iout} {{0 1 2}}
+        refuses {measure::read_table $scratch/twice.txt} "a repeated column" "*repeats*"
+        foreach {name line} {
+            word " 1.0e-06  abc"
+            exponent " 1.0e-06  3.2e-0.6"
+            nan " 1.0e-06  nan"
+            infinite " 1.0e-06  -inf"
+            overflow " 1.0e-06  1.0e+400"
+            short " 1.0e-06"
+            long " 1.0e-06  1.0  2.0"
+        } {
+            set channel [open $scratch/garbled_$name.txt w]
+            puts $channel " time iout\n 0.0 1.0\n$line\n 2.0e-06 3.0"
+            close $channel
+            refuses {measure::read_table $scratch/garbled_$name.txt} "a line \"$line\"" "*line 3*"
+        }
+    }
+
+    # library: spectrum
+
+    test dft_phase_and_sign {
+        set cosine {}
+        set sine {}
+        for {set n 0} {$n < 32} {incr n} {
+            lappend cosine [expr {cos(2.0 * $pi * 3 * $n / 32)}]
+            lappend sine [expr {sin(2.0 * $pi * 3 * $n / 32)}]
+        }
+        lassign [measure::dft $cosine 3] re im
+        near $re 16.0 1e-9 "cosine real part"
+        near $im 0.0 1e-9 "cosine imaginary part"
+        lassign [measure::dft $sine 3] re im
+        near $re 0.0 1e-9 "sine real part"
+        near $im -16.0 1e-9 "sine imaginary part"
+        near [measure::amplitude $sine 3] 1.0 1e-12 "sine amplitude"
+        near [measure::amplitude $sine 4] 0.0 1e-12 "amplitude off the tone"
+        refuses {measure::amplitude $sine 0} "bin 0"
+        refuses {measure::amplitude $sine 16} "bin N/2"
+    }
+
+    proc harmonic_tone {size bin levels} {
+        set samples {}
+        for {set n 0} {$n < $size} {incr n} {
+            set value 0.0
+            foreach {order level} $levels {
+                set value [expr {$value + $level * sin(2.0 * $::pi * $order * $bin * $n / $size + $order)}]
+            }
+            lappend samples $value
+        }
+        return $samples
+    }
+
+    test thd_unequal_harmonics {
+        set samples [harmonic_tone 128 4 {1 1.0 2 0.01 3 0.003 5 0.002}]
+        near [measure::thd_db $samples 4 15] [expr {10.0 * log10(1.13e-4)}] 1e-6 "thd to 15"
+        near [measure::thd_db $samples 4 3] [expr {10.0 * log10(1.09e-4)}] 1e-6 "thd to 3"
+        refuses {measure::thd_db $samples 5 15} "harmonics past N/2" "harmonics*"
+        refuses {measure::thd_db $samples 4 1} "no harmonics" "harmonics*"
+        refuses {measure::thd_db [lrepeat 128 0.0] 4 15} "a silent output"
+    }
+
+    # library: pole fit
+
+    proc ringing {f0 q fs size {kick {}}} {
+        set w [expr {2.0 * $::pi * $f0 / $fs}]
+        set decay [expr {$w / (2.0 * $q)}]
+        set angle [expr {sqrt($w * $w - $decay * $decay)}]
+        set samples $kick
+        for {set n 0} {$n < $size} {incr n} {
+            lappend samples [expr {1e-6 * exp(-$decay * $n) * cos($angle * $n + 0.4)}]
+        }
+        return $samples
+    }
+
+    test pole_fit_known_pairs {
+        foreach {f0 q} {8000 2.0 3000 5.0} {
+            set fit [measure::resonance [ringing $f0 $q $fs 60] $fs]
+            near [dict get $fit f0] $f0 [expr {1e-6 * $f0}] "f0 of the $f0 Hz pair"
+            near [dict get $fit q] $q 1e-6 "q of the $f0 Hz pair"
+        }
+    }
+
+    test pole_fit_refusals {
+        set real {}
+        set growing {}
+        for {set n 0} {$n < 40} {incr n} {
+            lappend real [expr {0.9 ** $n + 0.5 ** $n}]
+            lappend growing [expr {1.02 ** $n * cos(0.3 * $n)}]
+        }
+        refuses {measure::resonance $real $fs} "real poles" "*real*"
+        refuses {measure::resonance $growing $fs} "an unstable pair" "*unstable*"
+        refuses {measure::resonance {1.0 0.5 0.2 0.0} $fs} "four samples"
+        refuses {measure::resonance [lrepeat 20 0.0] $fs} "a silent response" "*pole pair*"
+    }
+
+    # library: noise transfer
+
+    proc impulse_energy {alpha q point} {
+        set leak [expr {1.0 / (1.0 + $alpha / $q)}]
+        set s1 0.0
+        set s2 0.0
+        set energy 0.0
+        for {set n 0} {$n < 5000} {incr n} {
+            set e1 [expr {$n == 0 && $point eq "s1" ? 1.0 : 0.0}]
+            set e2 [expr {$n == 0 && $point eq "s2" ? 1.0 : 0.0}]
+            set s1 [expr {$s1 * $leak + $alpha * $s2 + $e1}]
+            set s2 [expr {$s2 - $alpha * $s1 + $e2}]
+            set energy [expr {$energy + $s1 * $s1}]
+        }
+        return $energy
+    }
+
+    test noise_transfer_full_band {
+        foreach {alpha q} {0.19635 2.0 0.3 4.0} {
+            foreach point {s1 s2} {
+                set expected [impulse_energy $alpha $q $point]
+                set power [measure::band_power $alpha $q $point $fs 0 [expr {$fs / 2}]]
+                near [expr {$power / $expected}] 1.0 1e-4 "$point band power over time-domain energy"
+            }
+        }
+    }
+
+    test noise_transfer_refusals {
+        refuses {measure::band_power 3.0 2.0 s1 $fs 100 8000} "an unstable loop"
+        refuses {measure::band_power 0.2 2.0 s1 $fs 100 200e3} "a band past fs/2"
+        refuses {measure::band_power 0.2 2.0 s1 $fs 8000 100} "a reversed band"
+        refuses {measure::band_power 0.2 2.0 x $fs 100 8000} "an unknown point"
+    }
+
+    # bandpass
+
+    set first [expr {20.5 * $period}]
+    set rows {}
+    for {set i 0} {$i <= 150 * 8} {incr i} {
+        set t [expr {$i * $period / 8}]
+        set iin [expr {[sine 2e-6 8000 0 $t] + [sine 2e-6 2000 0.3 $t]}]
+        set iout [expr {[sine [expr {2e-6 * 10 ** (-0.4 / 20)}] 8000 -0.7 $t] \
+            + [sine [expr {2e-6 * 10 ** (-17.6 / 20)}] 2000 1.2 $t]}]
+        if {$t < 10 * $period} {
+            set iout [expr {3.0 * $iout}]
+        }
+        lappend rows [list $t $iout $iin]
+    }
+    write_wave bandpass.txt {time iout iin} $rows
+    set bandpass [list period=$period first=$first count=128 in=iin out=iout gain_bin=4 quarter_bin=1]
+
+    test bandpass_two_tone {
+        set result [figures bandpass file=bandpass.txt {*}$bandpass]
+        near [dict get $result gain_db] -0.4 0.01 gain_db
+        near [dict get $result quarter_db] -17.6 0.01 quarter_db
+        if {[dict size $result] != 2} {
+            error "printed [dict keys $result]"
+        }
+    }
+
+    test bandpass_absolute_path {
+        set result [figures bandpass file=$scratch/bandpass.txt {*}$bandpass]
+        near [dict get $result gain_db] -0.4 0.01 gain_db
+    }
+
+    test bandpass_without_signoff_dir {
+        set saved $env(SIGNOFF_DIR)
+        unset env(SIGNOFF_DIR)
+        cd $scratch
+        try {
+            set result [figures bandpass file=bandpass.txt {*}$bandpass]
+        } finally {
+            cd $root
+            set env(SIGNOFF_DIR) $saved
+        }
+        near [dict get $result quarter_db] -17.6 0.01 quarter_db
+    }
+
+    test bandpass_silent_input {
+        edit_wave bandpass.txt silent.txt {
+            set edited [list [lindex $lines 0]]
+            foreach line [lrange $lines 1 end] {
+                lassign $line t iout
+                lappend edited " $t $iout 0.0"
+            }
+            return $edited
+        }
+        rejected bandpass file=silent.txt {*}$bandpass
+    }
+
+    test bandpass_arguments {
+        rejected bandpass file=bandpass.txt {*}[lrange $bandpass 0 end-1]
+        rejected bandpass file=bandpass.txt {*}$bandpass extra=1
+        rejected bandpass file=bandpass.txt {*}$bandpass count=64
+        rejected bandpass file=bandpass.txt {*}[lreplace $bandpass 0 0 period=fast]
+        rejected bandpass file=bandpass.txt {*}[lreplace $bandpass 2 2 count=12.5]
+        rejected bandpass file=bandpass.txt {*}$bandpass stray
+    }
+
+    # thd
+
+    set rows {}
+    for {set i 0} {$i <= 170 * 4} {incr i} {
+        set t [expr {$i * $period / 4}]
+        set iout 1e-7
+        foreach {order level phase} {1 1.0 0 2 0.01 0.4 3 0.003 1.0 5 0.002 2.0 15 0.001 0.5} {
+            set iout [expr {$iout + [sine [expr {3.5e-6 * $level}] [expr {8000 * $order}] $phase $t]}]
+        }
+        lappend rows [list $t $iout]
+    }
+    write_wave thd.txt {time iout} $rows
+    set thd [list period=$period first=[expr {30 * $period}] count=128 out=iout bin=4]
+
+    test thd_harmonics {
+        set result [figures thd file=thd.txt {*}$thd]
+        near [dict get $result thd_db] [expr {10.0 * log10(1.14e-4)}] 0.005 thd_db
+        near [dict get $result fund_ua] 3.5 0.001 fund_ua
+        set result [figures thd file=thd.txt {*}$thd harmonics=4]
+        near [dict get $result thd_db] [expr {10.0 * log10(1.09e-4)}] 0.005 "thd_db to 4"
+    }
+
+    test thd_refuses_aliased_harmonics {
+        rejected thd file=thd.txt {*}[lreplace $thd end end bin=5]
+        rejected thd file=thd.txt {*}$thd harmonics=1
+    }
+
+    # psr
+
+    set rows {}
+    for {set i 0} {$i <= 140 * 4} {incr i} {
+        set t [expr {$i * $period / 4}]
+        set iout [expr {3e-7 + [sine 1e-6 8000 0 $t] + [sine 20e-9 10000 0.5 $t]}]
+        lappend rows [list $t $iout]
+    }
+    write_wave psr.txt {time iout} $rows
+    set psr [list period=$period first=[expr {10 * $period}] count=128 out=iout bin=5]
+
+    test psr_ripple {
+        set result [figures psr file=psr.txt {*}$psr]
+        near [dict get $result ripple_dbfs] [expr {20.0 * log10(20e-9 / 5e-6)}] 0.01 ripple_dbfs
+        set result [figures psr file=psr.txt {*}$psr fullscale=2.5e-6]
+        near [dict get $result ripple_dbfs] [expr {20.0 * log10(20e-9 / 2.5e-6)}] 0.01 "ripple_dbfs at 2.5 uA"
+    }
+
+    # impulse
+
+    proc impulse_wave {name f0 q} {
+        set samples [concat [lrepeat 5 0.0] [ringing $f0 $q $::fs 80 4e-6]]
+        set rows {}
+        set k 0
+        foreach value $samples {
+            lappend rows [list [expr {$k * $::period}] $value]
+            incr k
+        }
+        write_wave $name {time iout} $rows
+    }
+    impulse_wave impulse.txt 8000 2.0
+    set impulse [list period=$period first=[expr {5 * $period}] count=64 out=iout fs=$fs]
+
+    test impulse_centre_frequency {
+        set result [figures impulse file=impulse.txt {*}$impulse f0=8200]
+        near [dict get $result f0_hz] 8000 0.01 f0_hz
+        near [dict get $result q] 2.0 1e-5 q
+        near [dict get $result f0_err_pct] [expr {100.0 * (8000.0 / 8200 - 1)}] 1e-4 f0_err_pct
+    }
+
+    test impulse_skip {
+        set result [figures impulse file=impulse.txt {*}$impulse f0=8000 skip=3]
+        near [dict get $result f0_err_pct] 0.0 1e-4 "f0_err_pct after 3"
+        set result [post impulse file=impulse.txt {*}$impulse f0=8000 skip=0]
+        if {[dict get $result code] == 0 && [regexp {f0_err_pct = (\S+)} [dict get $result stdout] -> error]
+                && abs($error) < 0.5} {
+            error "the fit ignored skip=0 and the kick at the impulse"
+        }
+    }
+
+    test impulse_refusals {
+        set channel [open $scratch/decay.txt w]
+        puts $channel " time iout"
+        for {set k 0} {$k < 80} {incr k} {
+            puts $channel [format " %.10e %.10e" [expr {$k * $period}] [expr {0.9 ** $k + 0.5 ** $k}]]
+        }
+        close $channel
+        rejected impulse file=decay.txt {*}$impulse f0=8000
+        rejected impulse file=impulse.txt {*}[lreplace $impulse end end fs=128e3] f0=8000
+        rejected_for *skip* impulse file=impulse.txt {*}$impulse f0=8000 skip=64
+    }
+
+    # coef
+
+    proc coef_wave {name sign c1 c2 offsets bump moves} {
+        set step 1e-6
+        set increment [expr {$c1 * $step}]
+        lassign $offsets offset1 offset2
+        set s1 $offset1
+        set s2 $offset2
+        set rows [list [list 0.0 $s1 $s2]]
+        for {set k 0} {$k < 64} {incr k} {
+            set t [expr {(10 + $k) * $::period}]
+            set rise [expr {$k == $bump ? 1.5 : 1.0}]
+            set s1 [expr {$s1 + $sign * $rise * $increment}]
+            set early $s1
+            if {[dict exists $moves $k]} {
+                set early [expr {$s1 - [dict get $moves $k] * $increment}]
+            }
+            lappend rows [list [expr {$t - 0.6e-6}] $early $s2]
+            set s2 [expr {$s2 - $c2 * $s1}]
+            lappend rows [list $t $s1 $s2]
+        }
+        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2]
+        write_wave $name {time s1 s2} $rows
+    }
+
+    set coef [list period=$period first=[expr {10 * $period}] step=1e-6 c1=0.1 c2=0.3 late=-0.6e-6]
+    set even {}
+    for {set k 0} {$k < 64} {incr k} {
+        dict set even $k 0.01
+    }
+    coef_wave coef_plus.txt 1 0.102 0.291 {3e-7 -2e-7} -1 $even
+    coef_wave coef_minus.txt -1 0.102 0.291 {2.5e-7 1e-7} -1 $even
+
+    test coef_ramp_pair {
+        set result [figures coef fileplus=coef_plus.txt fileminus=coef_minus.txt {*}$coef]
+        near [dict get $result int1_err_pct] 2.0 1e-4 int1_err_pct
+        near [dict get $result int2_err_pct] -3.0 1e-4 int2_err_pct
+        near [dict get $result settle_pct] 1.0 1e-4 settle_pct
+    }
+
+    test coef_runs_swapped {
+        set result [figures coef fileplus=coef_minus.txt fileminus=coef_plus.txt {*}$coef count=64]
+        near [dict get $result int1_err_pct] -202.0 1e-4 int1_err_pct
+        near [dict get $result int2_err_pct] -3.0 1e-4 int2_err_pct
+    }
+
+    foreach {order bumped moved} {bump_plus_move_minus plus minus bump_minus_move_plus minus plus} {
+        set bumps [dict create plus -1 minus -1]
+        dict set bumps $bumped 20
+        set moves [dict create plus {30 0.03} minus {30 0.03}]
+        dict set moves $moved {40 -0.06 50 0.02}
+        foreach run {plus minus} sign {1 -1} {
+            coef_wave settle_$order\_$run.txt $sign 0.1 0.3 {0 0} [dict get $bumps $run] [dict get $moves $run]
+        }
+        test settle_$order [list apply {{order coef} {
+            set result [figures coef fileplus=settle_${order}_plus.txt \
+                fileminus=settle_${order}_minus.txt {*}$coef]
+            near [dict get $result settle_pct] 4.0 1e-4 settle_pct
+        }} $order $coef]
+    }
+
+    test coef_arguments {
+        set runs {fileplus=coef_plus.txt fileminus=coef_minus.txt}
+        rejected_for *late* coef {*}$runs {*}[lreplace $coef end end late=0.6e-6]
+        rejected_for *late* coef {*}$runs {*}[lreplace $coef end end late=-5e-6]
+        rejected_for *fileminus* coef fileplus=coef_plus.txt {*}$coef
+        rejected_for "*not finite*" coef {*}$runs {*}[lreplace $coef 2 2 step=1e-320]
+        rejected_for *between* coef fileplus=coef_plus.txt fileminus=coef_plus.txt {*}$coef
+        coef_wave flat_plus.txt 1 0.0 0.3 {1e-7 0} -1 {}
+        coef_wave flat_minus.txt -1 0.0 0.3 {-1e-7 0} -1 {}
+        rejected_for "*period to period*" coef fileplus=flat_plus.txt fileminus=flat_minus.txt {*}$coef
+    }
+
+    # noise
+
+    set noise [list fs=$fs alpha=0.19635 a=1.0 q=2.0]
+
+    test noise_output_only {
+        set result [figures noise {*}$noise outvar=1e-18]
+        set rms [expr {sqrt(1e-18 * 2.0 / $fs * 7900)}]
+        near [dict get $result noise_na] [expr {1e9 * $rms}] 1e-6 noise_na
+        near [dict get $result noise_out_na] [expr {1e9 * $rms}] 1e-6 noise_out_na
+        near [dict get $result noise_s1_na] 0.0 1e-12 noise_s1_na
+        near [dict get $result dr_db] [expr {20.0 * log10(5e-6 / sqrt(2.0) / $rms)}] 1e-4 dr_db
+        set result [figures noise {*}$noise outvar=1e-18 band_lo=1000 band_hi=2000 fullscale=1e-6]
+        set rms [expr {sqrt(1e-18 * 2.0 / $fs * 1000)}]
+        near [dict get $result dr_db] [expr {20.0 * log10(1e-6 / sqrt(2.0) / $rms)}] 1e-4 "dr_db in 1 to 2 kHz"
+    }
+
+    test noise_groups {
+        set result [figures noise {*}$noise s1var=1e-20 s1var=3e-20 s2var=2e-20 outvar=1e-20]
+        set s1 [expr {4e-20 * [measure::band_power 0.19635 2.0 s1 $fs 100 8000]}]
+        set s2 [expr {2e-20 * [measure::band_power 0.19635 2.0 s2 $fs 100 8000]}]
+        set out [expr {1e-20 * 2.0 / $fs * 7900}]
+        near [dict get $result noise_s1_na] [expr {1e9 * sqrt($s1)}] 1e-5 noise_s1_na
+        near [dict get $result noise_s2_na] [expr {1e9 * sqrt($s2)}] 1e-5 noise_s2_na
+        near [dict get $result noise_out_na] [expr {1e9 * sqrt($out)}] 1e-5 noise_out_na
+        near [dict get $result noise_na] [expr {1e9 * sqrt($s1 + $s2 + $out)}] 1e-5 noise_na
+    }
+
+    test noise_full_band_s1 {
+        set result [figures noise {*}$noise s1var=1e-18 band_lo=0 band_hi=128e3]
+        set rms [expr {sqrt(1e-18 * [impulse_energy 0.19635 2.0 s1])}]
+        near [expr {[dict get $result noise_na] / (1e9 * $rms)}] 1.0 1e-4 "noise_na over the impulse-response rms"
+    }
+
+    test noise_arguments {
+        rejected noise {*}$noise
+        rejected_for *s1var* noise {*}$noise s1var=-1e-20 outvar=1e-18
+        rejected noise {*}$noise s1var=1e-20 s3var=1e-20
+        rejected noise {*}[lrange $noise 0 end-1] s1var=1e-20
+        rejected noise {*}$noise s1var=1e-20 alpha=0.2
+        rejected noise {*}[lreplace $noise 1 1 alpha=3.0] s1var=1e-20
+        rejected noise {*}$noise s1var=1e-20 band_hi=200e3
+    }
+
+    # every reader against bad files
+
+    proc with {arguments key value} {
+        set index [lsearch -glob $arguments $key=*]
+        if {$index < 0} {
+            lappend arguments $key=$value
+        } else {
+            lset arguments $index $key=$value
+        }
+        return $arguments
+    }
+
+    edit_wave bandpass.txt bandpass_word.txt {lreplace $lines 40 40 " 1.0e-06  abc  1.0e-06"}
+    edit_wave bandpass.txt bandpass_short.txt {lreplace $lines 40 40 [lrange [lindex $lines 40] 0 1]}
+    edit_wave thd.txt thd_garbled.txt {lreplace $lines 300 300 " 2.9e-04  3.2e-0.6"}
+    edit_wave psr.txt psr_garbled.txt {lreplace $lines 50 50 " 1.2e-05  nan"}
+    edit_wave impulse.txt impulse_garbled.txt {lreplace $lines 20 20 " 7.4e-05  --1.0e-06"}
+    edit_wave coef_minus.txt coef_garbled.txt {lreplace $lines 30 30 " 5.0e-05  1.0e-06  -"}
+    foreach {source target old} {
+        bandpass.txt bandpass_renamed.txt iin
+        thd.txt thd_renamed.txt iout
+        psr.txt psr_renamed.txt iout
+        impulse.txt impulse_renamed.txt iout
+        coef_minus.txt coef_renamed.txt s2
+    } {
+        rename_column $source $target $old
+    }
+
+    set after [expr {200 * $period}]
+    set cases [list \
+        bandpass [with $bandpass file bandpass.txt] file {bandpass_word.txt bandpass_short.txt} \
+            [list first -1e-6 first $after] \
+        thd [with $thd file thd.txt] file thd_garbled.txt [list first -1e-6 count 1000] \
+        psr [with $psr file psr.txt] file psr_garbled.txt [list first $after] \
+        impulse [with [with $impulse file impulse.txt] f0 8000] file impulse_garbled.txt [list count 100] \
+        coef [with [with $coef fileplus coef_plus.txt] fileminus coef_minus.txt] fileminus coef_garbled.txt \
+            [list first 0.3e-6 first $after]]
+
+    foreach {script good key garbled ranges} $cases {
+        set renamed ${script}_renamed.txt
+        test ${script}_baseline [list figures $script {*}$good]
+        test ${script}_missing_file \
+            [list rejected_for "*cannot read*" $script {*}[with $good $key absent.txt]]
+        test ${script}_missing_column \
+            [list rejected_for "*has no column*" $script {*}[with $good $key $renamed]]
+        test ${script}_garbled_line [list apply {{script good key garbled} {
+            foreach name $garbled {
+                rejected_for "*line*" $script {*}[with $good $key $name]
+            }
+        }} $script $good $key $garbled]
+        test ${script}_time_range [list apply {{script good ranges} {
+            foreach {option value} $ranges {
+                rejected_for "*outside the file's time range*" $script {*}[with $good $option $value]
+            }
+        }} $script $good $ranges]
+    }
+
+} finally {
+    file delete -force $scratch
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_primitive=true
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -20 -60 60 {}
+L 4 60 -20 60 60 {}
+L 4 0 -40 0 -20 {}
+L 4 0 60 0 80 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 60 0 80 0 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=clk dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+T {vdd} 5 -18 0 0 0.15 0.15 {}
+T {vss} 5 48 0 0 0.15 0.15 {}
+T {inp} -55 -6.5 0 0 0.2 0.2 {}
+T {inn} -55 13.5 0 0 0.2 0.2 {}
+T {clk} -55 33.5 0 0 0.2 0.2 {}
+T {out} 55 -6.5 0 1 0.2 0.2 {}
+T {@symname} -60 68 0 0 0.2 0.2 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
