@@ -10,14 +10,13 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0
 
-xrs iin 0 0 sky130_fd_pr__res_high_po w=0.35 l=1085
-xcs iin 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrs iin vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * taken from a transient, since a failed operating point would pass silently
-.tran 20n 117.1875u
-.meas tran idd_avg avg i(vdd) from=39.0625u to=117.1875u
 .control
-run
-let idd_ua = -idd_avg*1e6
-echo "idd_ua = $&idd_ua"
+tran 20n 117.1875u
+meas tran supply avg i(vdd) from=39.0625u to=117.1875u
+let idd_ua = -1e6 * supply
+print idd_ua
 .endc

@@ -11,8 +11,8 @@ vlo lo 0 0
 vcc comp_clk 0 0
 
 * no signal, the source impedance alone
-xrs iin 0 0 sky130_fd_pr__res_high_po w=0.35 l=1085
-xcs iin 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrs iin vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 tran 20n 1.125m

@@ -11,8 +11,8 @@ vlo lo 0 0
 vcc comp_clk 0 0
 
 iin 0 src sin(0 3.5u 8k)
-xrs src 0 0 sky130_fd_pr__res_high_po w=0.35 l=1085
-xcs src 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
 .control

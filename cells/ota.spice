@@ -13,7 +13,7 @@ xmdp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2
 xmab1 vbnab ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmab2 vbnab vbnab nab vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmab3 nab nab vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1/12 of the sink
-xmab4 pab pab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24 ; 1/12 of the source
+xmab4 pab pab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.66 l=2 ad=0.39 as=0.39 pd=3.24 ps=3.24 ; 1/12 of the source
 xmab5 vbpab vbpab pab vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmab6 vbpab vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
@@ -23,19 +23,19 @@ xm1 f1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.5
 xm2 f2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3 f1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 uA, wide for a low saturation voltage
 xm4 f2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm5 o1 vcn f1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 ng vcn f2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 o1 vcn f1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 ng vcn f2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wide-swing pmos mirror
-xm7 s7 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 s8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9 o1 vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm10 o2 vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm7 s7 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 s8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 o1 vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm10 o2 vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * class-ab output, floating control between the two output gates
 xmfp ng vbpab o2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfn o2 vbnab ng vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm11 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 12 uA, four times the mirror
+xm11 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 12 uA, four times the mirror
 xm12 out ng vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; weak inversion, stays saturated down to 0.1 V
 
 * miller compensation

@@ -1,31 +1,33 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc slope {values} {
-    set count [llength $values]
-    set mean_k [expr {($count - 1) / 2.0}]
-    set mean_y [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sxy 0.0
-    set sxx 0.0
-    set k 0
-    foreach y $values {
-        set sxy [expr {$sxy + ($k - $mean_k) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($k - $mean_k) ** 2}]
-        incr k
+# least squares y = a*x1 + b*x2
+proc fit_two {ys x1s x2s} {
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set s1y 0.0
+    set s2y 0.0
+    foreach y $ys x1 $x1s x2 $x2s {
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set s1y [expr {$s1y + $x1 * $y}]
+        set s2y [expr {$s2y + $x2 * $y}]
     }
-    expr {$sxy / $sxx}
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {!(abs($determinant) > 1e-12 * $s11 * $s22)} {
+        error "the states do not separate the coefficient from the leak"
+    }
+    list [expr {($s1y * $s22 - $s2y * $s12) / $determinant}] \
+        [expr {($s2y * $s11 - $s1y * $s12) / $determinant}]
 }
 
-proc proportion {xs ys} {
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + $x * $y}]
-        set sxx [expr {$sxx + $x * $x}]
+proc increments {values} {
+    set result {}
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        lappend result [expr {$next - $previous}]
     }
-    if {!($sxx > 0)} {
-        error "the first state does not move between the runs"
-    }
-    expr {$sxy / $sxx}
+    return $result
 }
 
 proc largest_change {values} {
@@ -46,7 +48,7 @@ proc largest_gap {values others} {
 
 measure::run {
     set options [measure::arguments $argv \
-        {fileplus fileminus period first step c1 c2 late} {count 64}]
+        {fileplus fileminus period first step c1 c2 late} {count 64 shift 0}]
     set period [measure::positive [dict get $options period] period]
     set first [measure::real [dict get $options first] first]
     set count [measure::whole [dict get $options count] count 3]
@@ -54,6 +56,10 @@ measure::run {
     set c1 [measure::positive [dict get $options c1] c1]
     set c2 [measure::positive [dict get $options c2] c2]
     set late [measure::real [dict get $options late] late]
+    set shift [measure::real [dict get $options shift] shift]
+    if {!($shift >= 0 && $shift < $period)} {
+        error "shift must lie between 0 and period: $shift"
+    }
     if {!($late < 0 && $late > -$period)} {
         error "late must lie between -period and 0: $late"
     }
@@ -64,7 +70,7 @@ measure::run {
         set s1 [measure::column $table s1]
         set s2 [measure::column $table s2]
         set end1($run) [measure::sample $times $s1 $first $period $count]
-        set end2($run) [measure::sample $times $s2 $first $period $count]
+        set end2($run) [measure::sample $times $s2 [expr {$first + $shift}] $period $count]
         set early1($run) [measure::sample $times $s1 [expr {$first + $late}] $period $count]
     }
 
@@ -77,13 +83,9 @@ measure::run {
         lappend d1 [expr {$p1 - $m1}]
         lappend d2 [expr {$p2 - $m2}]
     }
-    set c1_measured [expr {[slope $half] / $step}]
-
-    set fall {}
-    foreach previous [lrange $d2 0 end-1] next [lrange $d2 1 end] {
-        lappend fall [expr {$previous - $next}]
+    if {[largest_gap $half [lrepeat $count 0.0]] == 0} {
+        error "the first state does not move between the runs"
     }
-    set c2_measured [proportion [lrange $d1 1 end] $fall]
 
     set increment 0.0
     set moved 0.0
@@ -95,8 +97,24 @@ measure::run {
         error "the first state does not change from period to period"
     }
 
+    # a leaky integrator, state(n+1) = state(n) + input - leak * state(n), gives the
+    # coefficient and the leak apart, so a leak does not bend the coefficient
+    set ones [lrepeat [expr {$count - 1}] 1.0]
+    lassign [fit_two [increments $half] $ones [lrange $half 0 end-1]] gain1 rate1
+    set c1_measured [expr {$gain1 / $step}]
+    set leak1 [expr {-$rate1}]
+
+    set minus_d1 {}
+    foreach value [lrange $d1 1 end] {
+        lappend minus_d1 [expr {-$value}]
+    }
+    lassign [fit_two [increments $d2] $minus_d1 [lrange $d2 0 end-1]] c2_measured rate2
+    set leak2 [expr {-$rate2}]
+
     measure::report [list \
         int1_err_pct [expr {100.0 * ($c1_measured / $c1 - 1.0)}] \
         int2_err_pct [expr {100.0 * ($c2_measured / $c2 - 1.0)}] \
+        int1_leak_pct [expr {100.0 * $leak1}] \
+        int2_leak_pct [expr {100.0 * $leak2}] \
         settle_pct [expr {100.0 * $moved / $increment}]]
 }

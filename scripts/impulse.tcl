@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {file period first count out fs f0} {skip 1}]
+    set options [measure::arguments $argv {file period first count out fs f0} {skip 1 fileminus {}}]
     set period [measure::positive [dict get $options period] period]
     set first [measure::real [dict get $options first] first]
     set count [measure::whole [dict get $options count] count]
@@ -22,6 +22,18 @@ measure::run {
     set times [measure::timebase $table]
     set output [measure::column $table [dict get $options out]]
     set y [measure::sample $times $output $first $period $count]
+
+    # a run with the impulse turned over takes out the offset and any start-up residue
+    if {[dict get $options fileminus] ne ""} {
+        set table [measure::read_table [dict get $options fileminus]]
+        set other [measure::sample [measure::timebase $table] \
+            [measure::column $table [dict get $options out]] $first $period $count]
+        set difference {}
+        foreach plus $y minus $other {
+            lappend difference [expr {($plus - $minus) / 2.0}]
+        }
+        set y $difference
+    }
 
     set fit [measure::resonance [lrange $y $skip end] $fs]
     set measured [dict get $fit f0]

@@ -472,6 +472,33 @@ try {
         }
     }
 
+    # an offset and a decaying start-up state under the impulse, in both polarities
+    proc offset_impulse_wave {name sign f0 q} {
+        set samples [concat [lrepeat 5 0.0] [ringing $f0 $q $::fs 80 4e-6]]
+        set rows {}
+        set k 0
+        foreach value $samples {
+            set base [expr {150e-9 + 400e-9 * 0.97 ** $k}]
+            lappend rows [list [expr {$k * $::period}] [expr {$base + $sign * $value}]]
+            incr k
+        }
+        write_wave $name {time iout} $rows
+    }
+    offset_impulse_wave impulse_plus.txt 1 3000 2.0
+    offset_impulse_wave impulse_minus.txt -1 3000 2.0
+
+    test impulse_turned_over {
+        set result [figures impulse file=impulse_plus.txt fileminus=impulse_minus.txt {*}$impulse f0=3000]
+        near [dict get $result f0_err_pct] 0.0 1e-4 "f0_err_pct of the difference"
+        near [dict get $result q] 2.0 1e-5 "q of the difference"
+        set alone [post impulse file=impulse_plus.txt {*}$impulse f0=3000]
+        if {[dict get $alone code] == 0 && [regexp {f0_err_pct = (\S+)} [dict get $alone stdout] -> error]
+                && abs($error) < 1.0} {
+            error "the offset did not move the single-run fit, so the test shows nothing"
+        }
+        rejected impulse file=impulse_plus.txt fileminus=missing.txt {*}$impulse f0=3000
+    }
+
     test impulse_refusals {
         set channel [open $scratch/decay.txt w]
         puts $channel " time iout"
@@ -543,6 +570,63 @@ try {
                 fileminus=settle_${order}_minus.txt {*}$coef]
             near [dict get $result settle_pct] 4.0 1e-4 settle_pct
         }} $order $coef]
+    }
+
+    # the second state read half a period after the first
+    proc shifted_wave {name sign c1 c2 delay} {
+        set s1 0.0
+        set s2 0.0
+        set rows [list [list 0.0 $s1 $s2]]
+        for {set k 0} {$k < 64} {incr k} {
+            set t [expr {(10 + $k) * $::period}]
+            set s1 [expr {$s1 + $sign * $c1 * 1e-6}]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2]
+            lappend rows [list $t $s1 $s2]
+            set s2 [expr {$s2 - $c2 * $s1}]
+            lappend rows [list [expr {$t + $delay}] $s1 $s2]
+        }
+        lappend rows [list [expr {$t + $::period * 0.9}] $s1 $s2]
+        write_wave $name {time s1 s2} $rows
+    }
+    shifted_wave shifted_plus.txt 1 0.1 0.25 1.95e-6
+    shifted_wave shifted_minus.txt -1 0.1 0.25 1.95e-6
+
+    test coef_shift {
+        set runs {fileplus=shifted_plus.txt fileminus=shifted_minus.txt}
+        set result [figures coef {*}$runs {*}$coef count=63 shift=1.95e-6]
+        near [dict get $result int2_err_pct] [expr {100 * (0.25 / 0.3 - 1)}] 1e-4 int2_err_pct
+        set unshifted [figures coef {*}$runs {*}$coef count=63]
+        if {abs([dict get $unshifted int2_err_pct] - [dict get $result int2_err_pct]) < 1.0} {
+            error "the shift made no difference"
+        }
+        rejected_for *shift* coef {*}$runs {*}$coef shift=-1e-6
+        rejected_for *shift* coef {*}$runs {*}$coef shift=4e-6
+    }
+
+    # a leak of 0.2 % a period in the first and 0.1 % in the second integrator
+    proc leaky_wave {name sign c1 c2 leak1 leak2} {
+        set s1 0.0
+        set s2 0.0
+        set rows [list [list 0.0 $s1 $s2]]
+        for {set k 0} {$k < 64} {incr k} {
+            set t [expr {(10 + $k) * $::period}]
+            set s1 [expr {(1 - $leak1) * $s1 + $sign * $c1 * 1e-6}]
+            set s2 [expr {(1 - $leak2) * $s2 - $c2 * $s1}]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2]
+            lappend rows [list $t $s1 $s2]
+        }
+        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2]
+        write_wave $name {time s1 s2} $rows
+    }
+    leaky_wave leaky_plus.txt 1 0.1 0.25 0.002 0.001
+    leaky_wave leaky_minus.txt -1 0.1 0.25 0.002 0.001
+
+    test coef_leak {
+        set result [figures coef fileplus=leaky_plus.txt fileminus=leaky_minus.txt {*}$coef count=63]
+        near [dict get $result int1_err_pct] 0.0 1e-4 int1_err_pct
+        near [dict get $result int2_err_pct] [expr {100 * (0.25 / 0.3 - 1)}] 1e-4 int2_err_pct
+        near [dict get $result int1_leak_pct] 0.2 1e-4 int1_leak_pct
+        near [dict get $result int2_leak_pct] 0.1 1e-4 int2_leak_pct
     }
 
     test coef_arguments {

@@ -1,0 +1,40 @@
+* impulse response at code 11 with the resonator closed, for the centre frequency of the pole pair
+* code 11 drives the four ladders with unequal bits, so a ladder wired to a wrong bit moves the poles
+.include ../build/channel.spice
+.include ../cells/integrator.spice
+.include clocks.spice
+.include load.spice
+.param tkick={60*tp} sign=1
+
+vdd vdd 0 {vdd}
+xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 lo lo lo lo hi lo comp_clk comp_out lo channel
+vhi hi 0 {vdd}
+vlo lo 0 0
+vcc comp_clk 0 0
+
+* code 31 for 60 periods lets the start-up state decay, then code 11 and one period of 5 uA,
+* once up and once down, so that the offset and the start-up residue cancel
+vc0 code0 0 {vdd}
+vc1 code1 0 {vdd}
+vc2 code2 0 pwl(0 {vdd} {tkick-10n} {vdd} {tkick-9n} 0)
+vc3 code3 0 {vdd}
+vc4 code4 0 pwl(0 {vdd} {tkick-10n} {vdd} {tkick-9n} 0)
+iin 0 src pwl(0 0 {tkick} 0 {tkick+1n} {sign*5u} {tkick+tp} {sign*5u} {tkick+tp+1n} 0)
+xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
+xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+vin src iin 0
+
+.control
+tran 20n 742.1875u
+let iout = -i(vam)
+linearize iout
+set wr_singlescale
+set wr_vecnames
+wrdata plus.txt iout
+alterparam sign=-1
+reset
+tran 20n 742.1875u
+let iout = -i(vam)
+linearize iout
+wrdata minus.txt iout
+.endc
