@@ -10,11 +10,12 @@ xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 p
 xmdp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about vdd - 1 V, keeps both mirror devices saturated
 
 * class-ab bias, translinear loops set the output quiescent current
+* lvt nmos and wide pmos in the stacks, so that both stacks still fit at 1.4 V and 0 C
 xmab1 vbnab ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmab2 vbnab vbnab nab vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmab2 vbnab vbnab nab vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmab3 nab nab vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1/12 of the sink
 xmab4 pab pab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.66 l=2 ad=0.39 as=0.39 pd=3.24 ps=3.24 ; 1/12 of the source
-xmab5 vbpab vbpab pab vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmab5 vbpab vbpab pab vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmab6 vbpab vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * input pair, folded into the nmos sinks
@@ -33,8 +34,8 @@ xm9 o1 vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 
 xm10 o2 vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * class-ab output, floating control between the two output gates
-xmfp ng vbpab o2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn o2 vbnab ng vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfp ng vbpab o2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn o2 vbnab ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm11 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 12 uA, four times the mirror
 xm12 out ng vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; weak inversion, stays saturated down to 0.1 V
 
