@@ -3,7 +3,7 @@ SEEDS ?= 20
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all netlist sim psr test measure-tests signoff pending layout cal model clean
+.PHONY: all netlist sim psr code0 readout test measure-tests signoff pending layout cal model clean
 
 all: netlist
 
@@ -17,6 +17,15 @@ sim: netlist
 
 psr: netlist
 	$(SIGNOFF) sim signoff/biquad.toml psr -j $(JOBS)
+
+code0: netlist
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/biquad.toml code0 --corner $(CORNER) -j $(JOBS) | tee runs/code0_$(CORNER).txt
+
+readout: netlist
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/biquad.toml readout --corner $(CORNER) -j $(JOBS) | tee runs/readout_$(CORNER).txt
+	grep -h "^current" build/signoff/biquad.sim.readout/spec/readout/$(CORNER)/run.log >> runs/readout_$(CORNER).txt
 
 measure-tests:
 	tclsh tests/run.tcl

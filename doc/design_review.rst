@@ -23,8 +23,9 @@ typical corner unless stated.
      - Integrator 2 is clocked opposite to integrator 1, and the feedback ladder
        sits on B2 while it tracks the held A2 (``int1``, ``int2`` in
        ``cells/integrator.spice``).
-     - bench ``bandpass`` at code 31; the bounded code-0 transient is not yet a
-       bench (listed in ``signoff/pending``)
+     - bench ``bandpass`` at code 31; ``make code0`` (``runs/code0_tt.txt``): after a
+       kick at code 0 the ringing falls from 2.78 uA to 1.20 uA over 300 periods
+       (envelope ratio 0.43), so the loop is bounded
    * - A current-driven input divider lacks the factor k, so the pass-band
        gain is 5.1 times too high.
      - blocks function and coefficient rows
@@ -46,8 +47,9 @@ typical corner unless stated.
      - iout enters an auto-zeroed transimpedance stage with Rcal as feedback
        (``xcal`` in the channel), and the comparator reads its output against
        vx.
-     - bench ``loop`` (stage stability); the read-out bench of the current one
-       decision resolves is not yet written (listed in ``signoff/pending``)
+     - bench ``loop`` (stage stability); ``make readout`` (``runs/readout_tt.txt``):
+       with the stage auto-zeroed, 25 nA (half a trim step) gives 10 mV at the
+       comparator and every decision of either sign is right
    * - The centre frequency depends on the estimator, and damping taken from a
        sampling A1 does not realise the equation.
      - blocks centre frequency and model agreement
@@ -58,8 +60,9 @@ typical corner unless stated.
        code 0 after a code-31 trim.
      - degrades margin
      - No change yet: the memories have no CDS (see the note on the CDS
-       capacitor), so mismatch offsets are open work.
-     - model report, not built yet
+       capacitor). The case holds even without mismatch: in ``make code0`` the
+       untrimmed output at code 0 sits near -4.5 uA, 90 % of full scale.
+     - ``runs/code0_tt.txt``; the model report is not built yet
    * - A leak of 0.05 % a period per integrator gives Q = 6.5 at code 0.
      - degrades margin
      - Transfers are made exact to first order: matched switch drops, a
@@ -83,9 +86,9 @@ typical corner unless stated.
    * - The feedback and damping ladders are never tested at a code other than
        31.
      - degrades centre frequency at other codes
-     - Not built yet: an impulse response at code 11 with tst off is listed in
-       ``signoff/pending``.
-     - none yet
+     - An impulse response at code 11 with tst off, fitted for its pole pair and
+       held to 5 % by the project's own row.
+     - bench ``impulse_c11``, row ``centre_frequency_code11``
    * - The first calibration decision comes before the old filter state has
        decayed.
      - blocks the trimmed offset row

@@ -86,7 +86,35 @@ leg of ten units, which sets the input coefficient a = 0.468.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (SPICE blocks and the netlisted xschem top,
+no layout), from one `signoff run signoff/biquad.toml` over the three corners of
+the specification: tt (1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and
+ff_hot (1.8 V, 70 C, passives low). The dynamic range is an estimate from .noise
+with sampled kT/C folding. Items marked missed or not built stand in
+`signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Pass-band gain at 8 kHz, code 31 (bench bandpass) | -1 to +1 dB | +0.19 dB | -1.65 dB at ss_cold | met at tt, missed at ss_cold |
+| Gain at 2 kHz, code 31 (bench bandpass) | -20 to -15 dB | -15.89 dB | -14.93 dB at ss_cold | met at tt, missed at ss_cold |
+| THD, 8 kHz at 70 % of full scale (bench thd) | at most -46 dB | -60.3 dB | -33.5 dB at ss_cold | missed at ss_cold |
+| Supply ripple at the output (bench psr) | at most -40 dBFS | -48.1 dBFS | -41.9 dBFS at ss_cold | met |
+| Supply current (bench idd) | at most 160 uA at tt | 143.5 uA | | met |
+| Phase margin, every amplifier loop (bench loop) | at least 60 deg | | 68.0 deg at ss_cold | met |
+| Gain margin, every amplifier loop (bench loop) | at least 10 dB | 10.7 dB | 10.7 dB at tt | met |
+| Reference start-up (bench startup) | at most 100 us | 5.75 us | 6.55 us at ss_cold | met |
+| Integrator coefficients at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -3.8 % to +25.8 % | far off at ss_cold and ff_hot | missed |
+| Dynamic range, estimate (bench noise) | at least 60 dB | 36.9 dB | 36.2 dB at ff_hot | missed |
+| Centre frequency at code 11, pole-pair fit (bench impulse_c11, the project's own row) | within 5 % | -10.6 % | -10.6 % at tt | missed |
+| Centre frequency at all codes, model agreement, trimmed offset, logic and flow | | | | not built |
+
+The calibration read-out was run at tt by `make readout` (`runs/readout_tt.txt`):
+with the stage auto-zeroed, a test current of 25 nA, half a trim step, gives 10 mV
+at the comparator input and the comparator decides its sign right in both
+directions. A 300-period transient at code 0 after a kick (`make code0`,
+`runs/code0_tt.txt`) stays bounded, with the ringing falling to 0.43 of its first
+amplitude, but its untrimmed output sits near -4.5 uA: an offset at the input of
+integrator 2 is multiplied by 1/alpha, 163 at code 0.
 
 ## Sign-off
 
