@@ -108,6 +108,13 @@ with sampled kT/C folding. Items marked missed or not built stand in
 | Centre frequency at code 11, pole-pair fit (bench impulse_c11, the project's own row) | within 5 % | -10.6 % | -10.6 % at tt | missed |
 | Centre frequency at all codes, model agreement, trimmed offset, logic and flow | | | | not built |
 
+![iout samples of the bandpass bench](doc/bandpass_tt.png)
+
+The 128 samples of iout that the bandpass bench analyses, at tt, from the
+schematic in the same signoff run. The 8 kHz tone passes at unity gain and the
+2 kHz tone, at -15.9 dB, makes the slow swell of the envelope. The plot is made
+by `scripts/plot.tcl` (gnuplot) from the run's `wave.txt`.
+
 The calibration read-out was run at tt by `make readout` (`runs/readout_tt.txt`):
 with the stage auto-zeroed, a test current of 25 nA, half a trim step, gives 10 mV
 at the comparator input and the comparator decides its sign right in both
