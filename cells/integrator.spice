@@ -26,7 +26,7 @@ xsd in off dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 .subckt delay in out vdd vss
 
-* about 25 ns, so the vx switches of the phase-2 memories open after their hold switch
+* about 25 ns, so the hold pair of a phase-2 memory takes over only after its hold switch has opened
 xp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
