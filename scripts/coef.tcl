@@ -1,27 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# least squares y = a*x1 + b*x2
-proc fit_two {ys x1s x2s} {
-    set s11 0.0
-    set s12 0.0
-    set s22 0.0
-    set s1y 0.0
-    set s2y 0.0
-    foreach y $ys x1 $x1s x2 $x2s {
-        set s11 [expr {$s11 + $x1 * $x1}]
-        set s12 [expr {$s12 + $x1 * $x2}]
-        set s22 [expr {$s22 + $x2 * $x2}]
-        set s1y [expr {$s1y + $x1 * $y}]
-        set s2y [expr {$s2y + $x2 * $y}]
-    }
-    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
-    if {!(abs($determinant) > 1e-12 * $s11 * $s22)} {
-        error "the states do not separate the coefficient from the leak"
-    }
-    list [expr {($s1y * $s22 - $s2y * $s12) / $determinant}] \
-        [expr {($s2y * $s11 - $s1y * $s12) / $determinant}]
-}
-
 proc increments {values} {
     set result {}
     foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
@@ -100,7 +78,8 @@ measure::run {
     # a leaky integrator, state(n+1) = state(n) + input - leak * state(n), gives the
     # coefficient and the leak apart, so a leak does not bend the coefficient
     set ones [lrepeat [expr {$count - 1}] 1.0]
-    lassign [fit_two [increments $half] $ones [lrange $half 0 end-1]] gain1 rate1
+    lassign [measure::fit_two [increments $half] $ones [lrange $half 0 end-1] \
+        "the states do not separate the coefficient from the leak"] gain1 rate1
     set c1_measured [expr {$gain1 / $step}]
     set leak1 [expr {-$rate1}]
 
@@ -108,7 +87,8 @@ measure::run {
     foreach value [lrange $d1 1 end] {
         lappend minus_d1 [expr {-$value}]
     }
-    lassign [fit_two [increments $d2] $minus_d1 [lrange $d2 0 end-1]] c2_measured rate2
+    lassign [measure::fit_two [increments $d2] $minus_d1 [lrange $d2 0 end-1] \
+        "the states do not separate the coefficient from the leak"] c2_measured rate2
     set leak2 [expr {-$rate2}]
 
     measure::report [list \

@@ -270,27 +270,34 @@ proc measure::thd_db {samples bin harmonics} {
 
 # pole fit
 
+# least squares y = a*x1 + b*x2, refused where x1 and x2 do not separate
+proc measure::fit_two {ys x1s x2s complaint} {
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set s1y 0.0
+    set s2y 0.0
+    foreach y $ys x1 $x1s x2 $x2s {
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set s1y [expr {$s1y + $x1 * $y}]
+        set s2y [expr {$s2y + $x2 * $y}]
+    }
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {!($determinant > 1e-12 * $s11 * $s22)} {
+        error $complaint
+    }
+    list [expr {($s1y * $s22 - $s2y * $s12) / $determinant}] \
+        [expr {($s2y * $s11 - $s1y * $s12) / $determinant}]
+}
+
 proc measure::pole_fit {response} {
     if {[llength $response] < 5} {
         error "need at least 5 samples to fit a pole pair, got [llength $response]"
     }
-    set s11 0.0
-    set s12 0.0
-    set s22 0.0
-    set r1 0.0
-    set r2 0.0
-    foreach y2 [lrange $response 0 end-2] y1 [lrange $response 1 end-1] y [lrange $response 2 end] {
-        set s11 [expr {$s11 + $y1 * $y1}]
-        set s12 [expr {$s12 + $y1 * $y2}]
-        set s22 [expr {$s22 + $y2 * $y2}]
-        set r1 [expr {$r1 + $y * $y1}]
-        set r2 [expr {$r2 + $y * $y2}]
-    }
-    set det [expr {$s11 * $s22 - $s12 * $s12}]
-    if {!($det > 1e-12 * $s11 * $s22)} {
-        error "the response does not determine a pole pair"
-    }
-    list [expr {($r1 * $s22 - $r2 * $s12) / $det}] [expr {($r2 * $s11 - $r1 * $s12) / $det}]
+    fit_two [lrange $response 2 end] [lrange $response 1 end-1] [lrange $response 0 end-2] \
+        "the response does not determine a pole pair"
 }
 
 proc measure::resonance {response fs} {
