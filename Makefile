@@ -2,15 +2,27 @@ CORNER ?= tt
 SEEDS ?= 20
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist sim psr code0 readout test measure-tests signoff pending layout cal model clean
+.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout cal model clean
 
 all: netlist
 
-netlist: build/channel.spice
+CORE_SOURCES = cells/integrator.spice cells/mota.spice cells/fota.spice cells/divider.spice
+
+netlist: build/channel.spice build/core.spice
 
 build/channel.spice: xschem/channel.sch $(wildcard xschem/*.sym) xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh
+
+# the drawn core is integrator 2 flattened; cells/core.spice is its committed copy
+build/core.spice: $(CORE_SOURCES) scripts/flatten.tcl
+	mkdir -p build
+	tclsh scripts/flatten.tcl $@ core int2 $(CORE_SOURCES)
+
+core: build/core.spice
+	cp build/core.spice cells/core.spice
 
 sim: netlist
 	$(SIGNOFF) sim signoff/biquad.toml bandpass thd --corner $(CORNER) -j $(JOBS)
@@ -27,6 +39,16 @@ readout: netlist
 	$(SIGNOFF) sim signoff/biquad.toml readout --corner $(CORNER) -j $(JOBS) | tee runs/readout_$(CORNER).txt
 	grep -h "^current" build/signoff/biquad.sim.readout/spec/readout/$(CORNER)/run.log >> runs/readout_$(CORNER).txt
 
+crossings:
+	mkdir -p runs build
+	@status=0; \
+	$(SIGNOFF) sim runs/crossings.toml startup loop ladder comparator_offset dac_steps \
+	  --corner ss_1v8,ff_1v4,ss_passives_low,ff_passives_high -j $(JOBS) \
+	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=1; \
+	{ echo "Schematic runs of signoff sim runs/crossings.toml: ss_1v8 is ss at 1.8 V and 0 C with res and cap high, ff_1v4 is ff at 1.4 V and 70 C with res and cap low, ss_passives_low is ss at 1.4 V and 0 C with res and cap low, ff_passives_high is ff at 1.8 V and 70 C with res and cap high."; \
+	  cat build/crossings.log; } > runs/crossings.txt; \
+	cat runs/crossings.txt; exit $$status
+
 measure-tests:
 	tclsh tests/run.tcl
 
@@ -41,7 +63,15 @@ pending:
 
 test: measure-tests signoff pending
 
-layout cal model:
+# the layout's reference is integrator 2 without its estimated wire loads
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds doc/core_layout.png
+	tclsh scripts/flatten.tcl -drop 'xw*' build/layout/core_schematic.spice core int2 $(CORE_SOURCES)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
+
+cal model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

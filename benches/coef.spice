@@ -23,21 +23,31 @@ vin src iin 0
 
 .control
 * the second state is read in the copy device of a2, which carries it into b2 during phase 1;
-* both states are taken with the sign of the current that enters the channel at iout
-save all @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id]
+* the model gives the magnitude of the drain current, so it takes the sign of vds;
+* both states are taken with the sign of the current that enters the channel at iout;
+* the sampling virtual grounds of the four memories give the offset a period apart
+save all @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[vds]
 tran 20n 492.1875u
 let s1 = i(vam)
-let s2 = -@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id]
-linearize s1 s2
+let s2 = -@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
+let va1 = v(xdut.sum)
+let vb1 = v(xdut.xint1.nb1)
+let va2 = v(xdut.fwd)
+let vb2 = v(xdut.xint2.nb2)
+linearize s1 s2 va1 vb1 va2 vb2
 set wr_singlescale
 set wr_vecnames
-wrdata plus.txt s1 s2
+wrdata plus.txt s1 s2 va1 vb1 va2 vb2
 alterparam sign=-1
 reset
-save all @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[vds]
 tran 20n 492.1875u
 let s1 = i(vam)
-let s2 = -@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id]
-linearize s1 s2
-wrdata minus.txt s1 s2
+let s2 = -@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xint2.xcab.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
+let va1 = v(xdut.sum)
+let vb1 = v(xdut.xint1.nb1)
+let va2 = v(xdut.fwd)
+let vb2 = v(xdut.xint2.nb2)
+linearize s1 s2 va1 vb1 va2 vb2
+wrdata minus.txt s1 s2 va1 vb1 va2 vb2
 .endc

@@ -5,38 +5,47 @@
 vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
-vvx vx 0 0.169
-vvg vg 0 1.2
 vvs vs 0 0.2
-i1 b1 0 2u
-i2 b2 0 2u
-i3 b3 0 2u
-i4 b4 0 2u
 vinj inj 0 dc 0 ac 1
 
-* memory while sampling: input device, hold capacitor, a copy and a ladder into its node
-x1 vdd 0 vx n1a vx v1 lo hi v1 b1 mota
-xch1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* bias and vx buffer as in the channel, a second bias for the spare currents
+xbias vdd 0 vg vxr b1 b2 b3 b4 b5 vdd vdd vdd bias
+xbuf vdd 0 vxr vx vx b5 ota
+
+* memory while sampling: sampling amplifier through its switches, input device, hold capacitor
+* behind the track switch, a copy and a ladder into its node
+x1 vdd 0 vx n1a o1 b1 mota
+xsn1 n1 vdd s1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso1 o1 vdd v1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtr1 v1 vdd h1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch1 h1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xsw1 n1 vdd ni1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi1 ni1 vg v1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
 xcp1 vs vg c1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
 xcs1 c1 vdd n1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld1 vs vg n1 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-l1 n1 n1a 1meg
+xwv1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+l1 s1 n1a 1meg
 c1 inj n1a 1
 
-* memory while holding: unity-gain follower of h, driving two copies and a ladder
-x2 vdd 0 vx vx vx v2a hi lo v2 b2 mota
+* memory while holding: hold amplifier following the hold capacitor and sensing v behind its
+* output switch, which drives two copies and a ladder
+x2 vdd 0 hin2 f2a o2 b2 fota
+xsi2 h2 vdd hin2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf2 v2 vdd f2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso2 o2 vdd v2 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rh2 h2 vx 1e9
+xch2 h2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcp2 v2 vg c2 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
 xcs2 c2 vdd vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcq2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
 xld2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
 xwv2 v2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-l2 v2 v2a 1meg
-c2 inj v2a 1
+l2 f2 f2a 1meg
+c2 inj f2a 1
 
 * vx buffer: ladder dumps and switch junctions on its output
-x3 vdd 0 vx v3a v3 b3 ota
+x3 vdd 0 vxr v3a v3 b3 ota
 xld3a v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
 xld3b v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
 xld3c v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
@@ -58,7 +67,7 @@ c4 inj q4a 1
 .control
 ac dec 40 1 1g
 let t1 = -v(n1)/v(n1a)
-let t2 = -v(v2)/v(v2a)
+let t2 = -v(f2)/v(f2a)
 let t3 = -v(v3)/v(v3a)
 let t4 = -v(q4)/v(q4a)
 foreach loop t1 t2 t3 t4

@@ -1,23 +1,46 @@
-.subckt memory n v vxb vg ib track sample hold vdd vss
-
-* amplifier, its sampling pair holds n at vxb, its hold pair follows h
-xota vdd vss vxb n h v hold sample v ib mota
-
-* hold capacitor, only ever seen by one gate of the hold pair
-xch h vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, sized by settling with the ota
+.subckt memory n v h vg track vdd vss
 
 * input device, one unit of the mirror
 * the always-on switch copies the drop of the steering switch in front of every copy device
 xsmi n vdd ni vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78 ; imax 12.5 uA at vg
 
-* track, opens early and takes the sample on h
-xsvh v track h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* track, opens before the sampling amplifier lets go of v
+xsvh v track h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps its pole with ch above 20 MHz
+
+* hold capacitor, 20 pF, because the output pole of the sampling amplifier must stay
+* above its crossing with ch as its load
+xch h vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * wire load
 xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends memory
+
+.subckt pair na va ha nb vb hb vxb vg ibs ibh sa sb ta tb qa qb vdd vss
+
+* one sampling and one hold amplifier serve both memories, so each amplifier's offset
+* enters the a-to-b and the b-to-a transfer with opposite signs and cancels every period
+xa na va ha vg ta vdd vss memory
+xb nb vb hb vg tb vdd vss memory
+
+* sampling amplifier, holds the node of the sampling memory at vxb
+xs vdd vss vxb sin sout ibs mota
+xsna na sa sin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnb nb sb sin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsoa sout sa va vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsob sout sb vb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hold amplifier, a follower of the held memory's capacitor, sensing v behind its output switch
+xh vdd vss hin hfb hout ibh fota
+xhia ha qa hin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhib hb qb hin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhfa va qa hfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhfb vb qb hfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhoa hout qa va vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; carries two copies and a ladder
+xhob hout qb vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends pair
 
 .subckt steer in target dump on off vss
 xst in on target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 150 ohm, matched by the input switch of each memory
@@ -26,7 +49,7 @@ xsd in off dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 .subckt delay in out vdd vss
 
-* about 25 ns, so the hold pair of a phase-2 memory takes over only after its hold switch has opened
+* about 25 ns, so that a phase-2 memory is let go of only after its track switch has opened
 xp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -43,17 +66,14 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends inverter
 
-.subckt int1 in sum fwd iout vxb vg iba ibb phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+.subckt int1 in sum fwd iout vxb vg ibs ibh phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
 
 * phase gating
 xd2 phi2 phi2d vdd vss delay
 xti tst tstb vdd vss inverter
 
-* a1 samples in phase 1, holds the state
-xa1 sum va1 vxb vg iba phi1e phi1 phi2 vdd vss memory
-
-* b1 samples a1 in phase 2 and gives it back in phase 1
-xb1 nb1 vb1 vxb vg ibb phi2 phi2d phi1 vdd vss memory
+* a1 samples in phase 1 and holds the state, b1 samples a1 in phase 2 and gives it back in phase 1
+xm sum va1 ha1 nb1 vb1 hb1 vxb vg ibs ibh phi1 phi2d phi1e phi2 phi2 phi1 vdd vss pair
 
 * a1 copies: to b1, to the output
 * a copy floats outside its target phase, so the amplifier carries no dumped current
@@ -69,7 +89,7 @@ xsba oba phi1 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xfw va1 ofw vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsfw ofw fwd vxb phi2 phi1 vss steer
 
-* input ladder with its shunt leg of ten units, into a1 in phase 1
+* input ladder with its shunt of ten units, into a1 in phase 1
 * the ladder takes 1/11 of iin, which sets the input coefficient a = 0.468 for unity gain at 8 kHz
 xin in oin vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsin oin sum vxb phi1 phi2 vss steer
@@ -98,17 +118,14 @@ xwnb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends int1
 
-.subckt int2 sum fbk vxb vg iba ibb phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+.subckt int2 sum fbk vxb vg ibs ibh phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
 
 * phase gating
 xd2 phi2 phi2d vdd vss delay
 xti tst tstb vdd vss inverter
 
-* a2 samples in phase 2, clocked opposite to a1
-xa2 sum va2 vxb vg iba phi2 phi2d phi1 vdd vss memory
-
-* b2 tracks a2 in phase 1
-xb2 nb2 vb2 vxb vg ibb phi1e phi1 phi2 vdd vss memory
+* a2 samples in phase 2, clocked opposite to a1, and b2 tracks a2 in phase 1
+xm sum va2 ha2 nb2 vb2 hb2 vxb vg ibs ibh phi2d phi1 phi2 phi1e phi1 phi2 vdd vss pair
 
 * a2 copy into b2
 xcab va2 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78

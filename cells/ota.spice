@@ -9,38 +9,28 @@ xmdc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 p
 xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xmdp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about vdd - 1 V, keeps both mirror devices saturated
 
-* class-ab bias, translinear loops set the output quiescent current
-* lvt nmos and wide pmos in the stacks, so that both stacks still fit at 1.4 V and 0 C
-xmab1 vbnab ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmab2 vbnab vbnab nab vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmab3 nab nab vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1/12 of the sink
-xmab4 pab pab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.66 l=2 ad=0.39 as=0.39 pd=3.24 ps=3.24 ; 1/12 of the source
-xmab5 vbpab vbpab pab vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmab6 vbpab vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
-
 * input pair, folded into the nmos sinks
 xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 uA tail
 xm1 f1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; weak inversion, gm and offset
 xm2 f2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3 f1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 uA, wide for a low saturation voltage
 xm4 f2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm5 o1 vcn f1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 ng vcn f2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 o1 vcn f1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 ng vcn f2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wide-swing pmos mirror
-xm7 s7 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 s8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9 o1 vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm10 o2 vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm7 s7 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 s8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm9 o1 vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm10 ng vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* class-ab output, floating control between the two output gates
-xmfp ng vbpab o2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfn o2 vbnab ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm11 out o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 12 uA, four times the mirror
+* class-a output, the pmos source mirrors the bias diode
+* a floating class-ab control needs two gate-source voltages below vdd, which ss at 1.4 V and 0 C does not leave
+xm11 out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 uA
 xm12 out ng vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; weak inversion, stays saturated down to 0.1 V
 
 * miller compensation
-xcm o2 cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm ng cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz cz out vss sky130_fd_pr__res_high_po w=1 l=24
 
 .ends ota

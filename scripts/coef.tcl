@@ -1,13 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc increments {values} {
-    set result {}
-    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
-        lappend result [expr {$next - $previous}]
-    }
-    return $result
-}
-
 proc largest_change {values} {
     set largest 0.0
     foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
@@ -42,24 +34,29 @@ measure::run {
         error "late must lie between -period and 0: $late"
     }
 
+    # the first state and the memories that sample with it are read at first, the
+    # second state and its memories shift later, at the end of the other phase
+    set second [expr {$first + $shift}]
     foreach run {plus minus} {
         set table [measure::read_table [dict get $options file$run]]
         set times [measure::timebase $table]
-        set s1 [measure::column $table s1]
-        set s2 [measure::column $table s2]
-        set end1($run) [measure::sample $times $s1 $first $period $count]
-        set end2($run) [measure::sample $times $s2 [expr {$first + $shift}] $period $count]
-        set early1($run) [measure::sample $times $s1 [expr {$first + $late}] $period $count]
+        set end1($run) [measure::sample $times [measure::column $table s1] $first $period $count]
+        set end2($run) [measure::sample $times [measure::column $table s2] $second $period $count]
+        set early1($run) [measure::sample $times [measure::column $table s1] \
+            [expr {$first + $late}] $period $count]
+        foreach node {va1 vb2} {
+            set ground($node,$run) [measure::sample $times [measure::column $table $node] \
+                $second $period $count]
+        }
+        foreach node {vb1 va2} {
+            set ground($node,$run) [measure::sample $times [measure::column $table $node] \
+                $first $period $count]
+        }
     }
 
-    # the difference of the two runs cancels offsets
     set half {}
-    set d1 {}
-    set d2 {}
-    foreach p1 $end1(plus) m1 $end1(minus) p2 $end2(plus) m2 $end2(minus) {
+    foreach p1 $end1(plus) m1 $end1(minus) {
         lappend half [expr {($p1 - $m1) / 2.0}]
-        lappend d1 [expr {$p1 - $m1}]
-        lappend d2 [expr {$p2 - $m2}]
     }
     if {[largest_gap $half [lrepeat $count 0.0]] == 0} {
         error "the first state does not move between the runs"
@@ -75,26 +72,43 @@ measure::run {
         error "the first state does not change from period to period"
     }
 
-    # a leaky integrator, state(n+1) = state(n) + input - leak * state(n), gives the
-    # coefficient and the leak apart, so a leak does not bend the coefficient
-    set ones [lrepeat [expr {$count - 1}] 1.0]
-    lassign [measure::fit_two [increments $half] $ones [lrange $half 0 end-1] \
-        "the states do not separate the coefficient from the leak"] gain1 rate1
-    set c1_measured [expr {$gain1 / $step}]
-    set leak1 [expr {-$rate1}]
-
-    set minus_d1 {}
-    foreach value [lrange $d1 1 end] {
-        lappend minus_d1 [expr {-$value}]
+    # each integrator as state(n+1) = state(n) + coefficient * input + offset - leak * state(n),
+    # fitted over both runs at once, so that the step, the offset and the leak come apart
+    foreach name {y1 input1 state1 y2 input2 state2 ones} {
+        set $name {}
     }
-    lassign [measure::fit_two [increments $d2] $minus_d1 [lrange $d2 0 end-1] \
-        "the states do not separate the coefficient from the leak"] c2_measured rate2
-    set leak2 [expr {-$rate2}]
+    foreach run {plus minus} sign {1.0 -1.0} {
+        lappend y1 {*}[measure::increments $end1($run)]
+        lappend input1 {*}[lrepeat [expr {$count - 1}] $sign]
+        lappend state1 {*}[lrange $end1($run) 0 end-1]
+        lappend y2 {*}[measure::increments $end2($run)]
+        foreach value [lrange $end1($run) 1 end] {
+            lappend input2 [expr {-$value}]
+        }
+        lappend state2 {*}[lrange $end2($run) 0 end-1]
+        lappend ones {*}[lrepeat [expr {$count - 1}] 1.0]
+    }
+    set complaint "the states do not separate the coefficient, the offset and the leak"
+    lassign [measure::fit $y1 [list $input1 $ones $state1] $complaint] gain1 offset1 rate1
+    lassign [measure::fit $y2 [list $input2 $ones $state2] $complaint] c2_measured offset2 rate2
+    set c1_measured [expr {$gain1 / $step}]
+
+    foreach integrator {1 2} {
+        set gap($integrator) 0.0
+        foreach run {plus minus} {
+            set gap($integrator) [expr {$gap($integrator) + [measure::mean_gap \
+                $ground(va$integrator,$run) $ground(vb$integrator,$run)] / 2.0}]
+        }
+    }
 
     measure::report [list \
         int1_err_pct [expr {100.0 * ($c1_measured / $c1 - 1.0)}] \
         int2_err_pct [expr {100.0 * ($c2_measured / $c2 - 1.0)}] \
-        int1_leak_pct [expr {100.0 * $leak1}] \
-        int2_leak_pct [expr {100.0 * $leak2}] \
+        int1_leak_pct [expr {-100.0 * $rate1}] \
+        int2_leak_pct [expr {-100.0 * $rate2}] \
+        int1_offset_na [expr {1e9 * $offset1}] \
+        int2_offset_na [expr {1e9 * $offset2}] \
+        int1_vground_uv [expr {1e6 * $gap(1)}] \
+        int2_vground_uv [expr {1e6 * $gap(2)}] \
         settle_pct [expr {100.0 * $moved / $increment}]]
 }

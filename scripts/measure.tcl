@@ -208,6 +208,27 @@ proc measure::sample {times values first period count} {
     return $samples
 }
 
+# sequences
+
+proc measure::increments {values} {
+    set result {}
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        lappend result [expr {$next - $previous}]
+    }
+    return $result
+}
+
+proc measure::mean_gap {values others} {
+    if {[llength $values] == 0 || [llength $values] != [llength $others]} {
+        error "mean gap of [llength $values] and [llength $others] values"
+    }
+    set sum 0.0
+    foreach value $values other $others {
+        set sum [expr {$sum + $value - $other}]
+    }
+    expr {$sum / [llength $values]}
+}
+
 # spectrum
 
 proc measure::dft {samples bin} {
@@ -270,26 +291,77 @@ proc measure::thd_db {samples bin harmonics} {
 
 # pole fit
 
-# least squares y = a*x1 + b*x2, refused where x1 and x2 do not separate
+# least squares y = sum of c_j * x_j, refused where the regressors do not separate
+proc measure::fit {ys columns complaint} {
+    set size [llength $columns]
+    for {set i 0} {$i < $size} {incr i} {
+        if {[llength [lindex $columns $i]] != [llength $ys]} {
+            error "regressor $i has [llength [lindex $columns $i]] values for [llength $ys] observations"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        set xi [lindex $columns $i]
+        for {set j $i} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach a $xi b [lindex $columns $j] {
+                set sum [expr {$sum + $a * $b}]
+            }
+            set normal($i,$j) $sum
+            set normal($j,$i) $sum
+        }
+        set sum 0.0
+        foreach a $xi y $ys {
+            set sum [expr {$sum + $a * $y}]
+        }
+        set normal($i,$size) $sum
+        set diagonal($i) $normal($i,$i)
+    }
+
+    # gaussian elimination with partial pivoting; a pivot that falls far below its
+    # own diagonal term means two regressors are nearly the same
+    for {set k 0} {$k < $size} {incr k} {
+        set best $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs($normal($i,$k)) > abs($normal($best,$k))} {
+                set best $i
+            }
+        }
+        if {$best != $k} {
+            for {set j 0} {$j <= $size} {incr j} {
+                set swap $normal($k,$j)
+                set normal($k,$j) $normal($best,$j)
+                set normal($best,$j) $swap
+            }
+            set swap $diagonal($k)
+            set diagonal($k) $diagonal($best)
+            set diagonal($best) $swap
+        }
+        if {!(abs($normal($k,$k)) > 1e-12 * $diagonal($k))} {
+            error $complaint
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$normal($i,$k) / $normal($k,$k)}]
+            for {set j $k} {$j <= $size} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($k,$j)}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum $normal($i,$size)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $normal($i,$j) * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / $normal($i,$i)}]
+    }
+    return $result
+}
+
 proc measure::fit_two {ys x1s x2s complaint} {
-    set s11 0.0
-    set s12 0.0
-    set s22 0.0
-    set s1y 0.0
-    set s2y 0.0
-    foreach y $ys x1 $x1s x2 $x2s {
-        set s11 [expr {$s11 + $x1 * $x1}]
-        set s12 [expr {$s12 + $x1 * $x2}]
-        set s22 [expr {$s22 + $x2 * $x2}]
-        set s1y [expr {$s1y + $x1 * $y}]
-        set s2y [expr {$s2y + $x2 * $y}]
-    }
-    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
-    if {!($determinant > 1e-12 * $s11 * $s22)} {
-        error $complaint
-    }
-    list [expr {($s1y * $s22 - $s2y * $s12) / $determinant}] \
-        [expr {($s2y * $s11 - $s1y * $s12) / $determinant}]
+    fit $ys [list $x1s $x2s] $complaint
 }
 
 proc measure::pole_fit {response} {

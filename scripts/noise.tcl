@@ -1,8 +1,65 @@
 source [file join [file dirname [info script]] measure.tcl]
 
+# one line "name = value" a figure, as ngspice prints a noise summary
+proc read_pairs {name required} {
+    set path [measure::locate $name]
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set values {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] || ![measure::finite $value]} {
+            error "$path line $number is not \"name = value\": \"$line\""
+        }
+        dict set values $key [expr {double($value)}]
+    }
+    if {![dict exists $values $required]} {
+        error "$path has no $required"
+    }
+    return $values
+}
+
+# the rms output noise of each device: a name with parts of its own below it, such as
+# its flicker and channel noise, is one device
+proc devices {values} {
+    set names [lsort [dict keys $values]]
+    set result {}
+    foreach name $names {
+        if {![string match onoise_total?* $name]} {
+            continue
+        }
+        set children [lsearch -all -inline -glob $names $name.*]
+        if {[llength $children] > 0} {
+            dict set result [string range $name 13 end] [dict get $values $name]
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "no device contributions in the noise summary"
+    }
+    return $result
+}
+
+# a device belongs to the memory under test when its instance path starts with one
+# of the memory's instances; the bias and the vx buffer are shared by all of them
+proc owner {device instances} {
+    set parts [split $device .]
+    if {[llength $parts] < 3} {
+        error "device \"$device\" has no instance path"
+    }
+    expr {[lindex $parts 1] in $instances}
+}
+
 measure::run {
     set options [measure::arguments $argv {fs alpha a q} \
-        {band_lo 100 band_hi 8000 fullscale 5e-6} {s1var s2var outvar}]
+        {band_lo 100 band_hi 8000 fullscale 5e-6 conductance conductance.txt} {memory}]
     set fs [measure::positive [dict get $options fs] fs]
     set alpha [measure::positive [dict get $options alpha] alpha]
     set q [measure::positive [dict get $options q] q]
@@ -14,29 +71,71 @@ measure::run {
     # still checked so that a garbled bench line fails
     measure::real [dict get $options a] a
 
-    foreach point {s1 s2} {
-        set band($point) [measure::band_power $alpha $q $point $fs $low $high]
-    }
-    set band(out) [expr {(2.0 / $fs) * ($high - $low)}]
+    set given [read_pairs [dict get $options conductance] conductance]
+    set conductance [measure::positive [dict get $given conductance] conductance]
 
-    set total 0.0
-    foreach group {s1 s2 out} {
-        set power($group) 0.0
-        foreach variance [dict get $options ${group}var] {
-            set variance [measure::real $variance ${group}var]
-            if {$variance < 0} {
-                error "${group}var must not be negative: $variance"
-            }
-            set power($group) [expr {$power($group) + $variance * $band($group)}]
-        }
-        set total [expr {$total + $power($group)}]
+    # memory=NAME:GROUP:FILE:INSTANCE,INSTANCE...
+    set power(s1) 0.0
+    set power(s2) 0.0
+    set power(out) 0.0
+    set report {}
+    set names {}
+    set seen {}
+    if {[llength [dict get $options memory]] == 0} {
+        error "no memory is given"
     }
+    foreach entry [dict get $options memory] {
+        set fields [split $entry :]
+        if {[llength $fields] != 4} {
+            error "memory must be NAME:GROUP:FILE:INSTANCES, got \"$entry\""
+        }
+        lassign $fields name group file instances
+        if {$group ni {s1 s2 out}} {
+            error "memory $name has an unknown group \"$group\""
+        }
+        if {$name in $seen} {
+            error "memory $name is given twice"
+        }
+        lappend seen $name
+        set instances [split $instances ,]
+
+        set own {}
+        foreach {device volts} [devices [read_pairs $file onoise_total]] {
+            if {[owner $device $instances]} {
+                dict set own $device [expr {$volts * $volts}]
+            }
+        }
+        if {[dict size $own] == 0} {
+            error "memory $name has no device under [join $instances ,]"
+        }
+        set variance 0.0
+        foreach device [dict keys $own] {
+            set variance [expr {$variance + [dict get $own $device]}]
+        }
+        set sampled [expr {$variance * $conductance * $conductance}]
+        set band($group) [expr {$group eq "out" ? (2.0 / $fs) * ($high - $low) : \
+            [measure::band_power $alpha $q $group $fs $low $high]}]
+        set power($group) [expr {$power($group) + $sampled * $band($group)}]
+        lappend report ${name}_na [expr {1e9 * sqrt($sampled)}]
+
+        set ranked [lsort -real -decreasing -stride 2 -index 1 $own]
+        set rank 0
+        foreach {device share} [lrange $ranked 0 5] {
+            incr rank
+            lappend report ${name}_top${rank}_pct [expr {100.0 * $share / $variance}]
+            lappend names "$name $rank $device"
+        }
+    }
+
+    set total [expr {$power(s1) + $power(s2) + $power(out)}]
     if {!($total > 0)} {
         error "no noise is injected"
     }
-
     set rms [expr {sqrt($total)}]
-    measure::report [list \
+    set channel [open [measure::locate contributors.txt] w]
+    puts $channel [join $names \n]
+    close $channel
+    measure::report [list {*}$report \
         noise_na [expr {1e9 * $rms}] \
         dr_db [measure::db20 [expr {$fullscale / sqrt(2.0) / $rms}] "dynamic range"] \
         noise_s1_na [expr {1e9 * sqrt($power(s1))}] \

@@ -513,13 +513,17 @@ try {
 
     # coef
 
+    # virtual grounds va1 vb1 va2 vb2, constant
+    set grounds {0.17001 0.17 0.169975 0.17}
+    set coef_columns {time s1 s2 va1 vb1 va2 vb2}
+
     proc coef_wave {name sign c1 c2 offsets bump moves} {
         set step 1e-6
         set increment [expr {$c1 * $step}]
         lassign $offsets offset1 offset2
         set s1 $offset1
         set s2 $offset2
-        set rows [list [list 0.0 $s1 $s2]]
+        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
             set rise [expr {$k == $bump ? 1.5 : 1.0}]
@@ -528,12 +532,12 @@ try {
             if {[dict exists $moves $k]} {
                 set early [expr {$s1 - [dict get $moves $k] * $increment}]
             }
-            lappend rows [list [expr {$t - 0.6e-6}] $early $s2]
+            lappend rows [list [expr {$t - 0.6e-6}] $early $s2 {*}$::grounds]
             set s2 [expr {$s2 - $c2 * $s1}]
-            lappend rows [list $t $s1 $s2]
+            lappend rows [list $t $s1 $s2 {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2]
-        write_wave $name {time s1 s2} $rows
+        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2 {*}$::grounds]
+        write_wave $name $::coef_columns $rows
     }
 
     set coef [list period=$period first=[expr {10 * $period}] step=1e-6 c1=0.1 c2=0.3 late=-0.6e-6]
@@ -549,6 +553,10 @@ try {
         near [dict get $result int1_err_pct] 2.0 1e-4 int1_err_pct
         near [dict get $result int2_err_pct] -3.0 1e-4 int2_err_pct
         near [dict get $result settle_pct] 1.0 1e-4 settle_pct
+        near [dict get $result int1_offset_na] 0.0 1e-6 int1_offset_na
+        near [dict get $result int2_offset_na] 0.0 1e-6 int2_offset_na
+        near [dict get $result int1_vground_uv] 10.0 1e-4 int1_vground_uv
+        near [dict get $result int2_vground_uv] -25.0 1e-4 int2_vground_uv
     }
 
     test coef_runs_swapped {
@@ -576,17 +584,17 @@ try {
     proc shifted_wave {name sign c1 c2 delay} {
         set s1 0.0
         set s2 0.0
-        set rows [list [list 0.0 $s1 $s2]]
+        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
             set s1 [expr {$s1 + $sign * $c1 * 1e-6}]
-            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2]
-            lappend rows [list $t $s1 $s2]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2 {*}$::grounds]
+            lappend rows [list $t $s1 $s2 {*}$::grounds]
             set s2 [expr {$s2 - $c2 * $s1}]
-            lappend rows [list [expr {$t + $delay}] $s1 $s2]
+            lappend rows [list [expr {$t + $delay}] $s1 $s2 {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period * 0.9}] $s1 $s2]
-        write_wave $name {time s1 s2} $rows
+        lappend rows [list [expr {$t + $::period * 0.9}] $s1 $s2 {*}$::grounds]
+        write_wave $name $::coef_columns $rows
     }
     shifted_wave shifted_plus.txt 1 0.1 0.25 1.95e-6
     shifted_wave shifted_minus.txt -1 0.1 0.25 1.95e-6
@@ -603,23 +611,24 @@ try {
         rejected_for *shift* coef {*}$runs {*}$coef shift=4e-6
     }
 
-    # a leak of 0.2 % a period in the first and 0.1 % in the second integrator
-    proc leaky_wave {name sign c1 c2 leak1 leak2} {
+    # a leak of 0.2 % a period in the first and 0.1 % in the second integrator, and
+    # offsets a period of 3 nA and -7 nA
+    proc leaky_wave {name sign c1 c2 leak1 leak2 offset1 offset2} {
         set s1 0.0
         set s2 0.0
-        set rows [list [list 0.0 $s1 $s2]]
+        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
-            set s1 [expr {(1 - $leak1) * $s1 + $sign * $c1 * 1e-6}]
-            set s2 [expr {(1 - $leak2) * $s2 - $c2 * $s1}]
-            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2]
-            lappend rows [list $t $s1 $s2]
+            set s1 [expr {(1 - $leak1) * $s1 + $sign * $c1 * 1e-6 + $offset1}]
+            set s2 [expr {(1 - $leak2) * $s2 - $c2 * $s1 + $offset2}]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2 {*}$::grounds]
+            lappend rows [list $t $s1 $s2 {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2]
-        write_wave $name {time s1 s2} $rows
+        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2 {*}$::grounds]
+        write_wave $name $::coef_columns $rows
     }
-    leaky_wave leaky_plus.txt 1 0.1 0.25 0.002 0.001
-    leaky_wave leaky_minus.txt -1 0.1 0.25 0.002 0.001
+    leaky_wave leaky_plus.txt 1 0.1 0.25 0.002 0.001 3e-9 -7e-9
+    leaky_wave leaky_minus.txt -1 0.1 0.25 0.002 0.001 3e-9 -7e-9
 
     test coef_leak {
         set result [figures coef fileplus=leaky_plus.txt fileminus=leaky_minus.txt {*}$coef count=63]
@@ -627,6 +636,19 @@ try {
         near [dict get $result int2_err_pct] [expr {100 * (0.25 / 0.3 - 1)}] 1e-4 int2_err_pct
         near [dict get $result int1_leak_pct] 0.2 1e-4 int1_leak_pct
         near [dict get $result int2_leak_pct] 0.1 1e-4 int2_leak_pct
+        near [dict get $result int1_offset_na] 3.0 1e-4 int1_offset_na
+        near [dict get $result int2_offset_na] -7.0 1e-4 int2_offset_na
+    }
+
+    # an offset that only one run carries is half an offset a period of the pair
+    leaky_wave lopsided_plus.txt 1 0.1 0.25 0.0 0.0 4e-9 0.0
+    leaky_wave lopsided_minus.txt -1 0.1 0.25 0.0 0.0 0.0 0.0
+
+    test coef_offset_one_run {
+        foreach {plus minus} {lopsided_plus.txt lopsided_minus.txt lopsided_minus.txt lopsided_plus.txt} {
+            set result [figures coef fileplus=$plus fileminus=$minus {*}$coef count=63]
+            near [dict get $result int1_offset_na] 2.0 0.05 "int1_offset_na with $plus first"
+        }
     }
 
     test coef_arguments {
@@ -643,45 +665,90 @@ try {
 
     # noise
 
-    set noise [list fs=$fs alpha=0.19635 a=1.0 q=2.0]
+    proc write_text {name text} {
+        set channel [open [file join $::scratch $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
 
-    test noise_output_only {
-        set result [figures noise {*}$noise outvar=1e-18]
-        set rms [expr {sqrt(1e-18 * 2.0 / $fs * 7900)}]
-        near [dict get $result noise_na] [expr {1e9 * $rms}] 1e-6 noise_na
-        near [dict get $result noise_out_na] [expr {1e9 * $rms}] 1e-6 noise_out_na
-        near [dict get $result noise_s1_na] 0.0 1e-12 noise_s1_na
+    # three devices of the memory (xsa, xha) and one of the shared bias, in volts rms
+    proc contributions {name first second} {
+        write_text $name [join [list \
+            "onoise_total = 1.0e-03" \
+            "onoise_total.m.xsa.xota.xm3.msky130_fd_pr__nfet_01v8 = $first" \
+            "onoise_total.m.xsa.xota.xm3.msky130_fd_pr__nfet_01v8.1overf = 1.0e-04" \
+            "onoise_total.m.xsa.xota.xm1.msky130_fd_pr__pfet_01v8_lvt = $second" \
+            "onoise_total.m.xsa.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-04" \
+            "onoise_total.m.xbias.xma.msky130_fd_pr__nfet_01v8 = 9.0e-04" \
+            "onoise_total.m.xbias.xma.msky130_fd_pr__nfet_01v8.1overf = 9.0e-04" \
+            "onoise_total.m.xha.xota.xm3.msky130_fd_pr__nfet_01v8 = 1.0e-04" \
+            "onoise_total.m.xha.xota.xm3.msky130_fd_pr__nfet_01v8.id = 1.0e-04" \
+            "inoise_total = 5.0e-01"] \n]\n
+    }
+    contributions noise_ab.txt 3.0e-04 4.0e-04
+    contributions noise_ba.txt 4.0e-04 3.0e-04
+    write_text conductance.txt "conductance = 5.0e-05\n"
+    write_text conductance_double.txt "conductance = 1.0e-04\n"
+    write_text conductance_none.txt "gain = 5.0e-05\n"
+
+    set noise [list fs=$fs alpha=0.19635 a=1.0 q=2.0]
+    set variance [expr {(9e-8 + 16e-8 + 1e-8) * 25e-10}]
+
+    test noise_one_memory {
+        set result [figures noise {*}$noise memory=a:s1:noise_ab.txt:xsa,xha]
+        near [dict get $result a_na] [expr {1e9 * sqrt($variance)}] 1e-4 a_na
+        near [dict get $result a_top1_pct] [expr {1600.0 / 26}] 1e-4 a_top1_pct
+        near [dict get $result a_top2_pct] [expr {900.0 / 26}] 1e-4 a_top2_pct
+        near [dict get $result a_top3_pct] [expr {100.0 / 26}] 1e-4 a_top3_pct
+        set band [measure::band_power 0.19635 2.0 s1 $fs 100 8000]
+        set rms [expr {sqrt($variance * $band)}]
+        near [dict get $result noise_na] [expr {1e9 * $rms}] 1e-4 noise_na
         near [dict get $result dr_db] [expr {20.0 * log10(5e-6 / sqrt(2.0) / $rms)}] 1e-4 dr_db
-        set result [figures noise {*}$noise outvar=1e-18 band_lo=1000 band_hi=2000 fullscale=1e-6]
-        set rms [expr {sqrt(1e-18 * 2.0 / $fs * 1000)}]
-        near [dict get $result dr_db] [expr {20.0 * log10(1e-6 / sqrt(2.0) / $rms)}] 1e-4 "dr_db in 1 to 2 kHz"
+        near [dict get $result noise_s2_na] 0.0 1e-12 noise_s2_na
+    }
+
+    test noise_largest_first_either_order {
+        foreach file {noise_ab.txt noise_ba.txt} {
+            set result [figures noise {*}$noise memory=a:s1:$file:xsa,xha]
+            near [dict get $result a_top1_pct] [expr {1600.0 / 26}] 1e-4 "a_top1_pct of $file"
+        }
+    }
+
+    test noise_conductance_scales {
+        set result [figures noise {*}$noise conductance=conductance_double.txt \
+            memory=a:s1:noise_ab.txt:xsa,xha]
+        near [dict get $result a_na] [expr {2e9 * sqrt($variance)}] 1e-4 a_na
     }
 
     test noise_groups {
-        set result [figures noise {*}$noise s1var=1e-20 s1var=3e-20 s2var=2e-20 outvar=1e-20]
-        set s1 [expr {4e-20 * [measure::band_power 0.19635 2.0 s1 $fs 100 8000]}]
-        set s2 [expr {2e-20 * [measure::band_power 0.19635 2.0 s2 $fs 100 8000]}]
-        set out [expr {1e-20 * 2.0 / $fs * 7900}]
-        near [dict get $result noise_s1_na] [expr {1e9 * sqrt($s1)}] 1e-5 noise_s1_na
-        near [dict get $result noise_s2_na] [expr {1e9 * sqrt($s2)}] 1e-5 noise_s2_na
-        near [dict get $result noise_out_na] [expr {1e9 * sqrt($out)}] 1e-5 noise_out_na
-        near [dict get $result noise_na] [expr {1e9 * sqrt($s1 + $s2 + $out)}] 1e-5 noise_na
+        set result [figures noise {*}$noise memory=a:s1:noise_ab.txt:xsa,xha \
+            memory=b:s2:noise_ba.txt:xsa memory=c:out:noise_ab.txt:xha]
+        set s1 [expr {$variance * [measure::band_power 0.19635 2.0 s1 $fs 100 8000]}]
+        set s2 [expr {25e-8 * 2.5e-9 * [measure::band_power 0.19635 2.0 s2 $fs 100 8000]}]
+        set out [expr {1e-8 * 2.5e-9 * 2.0 / $fs * 7900}]
+        near [dict get $result noise_s1_na] [expr {1e9 * sqrt($s1)}] 1e-3 noise_s1_na
+        near [dict get $result noise_s2_na] [expr {1e9 * sqrt($s2)}] 1e-3 noise_s2_na
+        near [dict get $result noise_out_na] [expr {1e9 * sqrt($out)}] 1e-3 noise_out_na
+        near [dict get $result noise_na] [expr {1e9 * sqrt($s1 + $s2 + $out)}] 1e-3 noise_na
     }
 
-    test noise_full_band_s1 {
-        set result [figures noise {*}$noise s1var=1e-18 band_lo=0 band_hi=128e3]
-        set rms [expr {sqrt(1e-18 * [impulse_energy 0.19635 2.0 s1])}]
-        near [expr {[dict get $result noise_na] / (1e9 * $rms)}] 1.0 1e-4 "noise_na over the impulse-response rms"
-    }
+    write_text noise_garbled.txt "onoise_total = 1.0e-03\nonoise_total.m.xsa.xm3 = 3e-0.4\n"
+    write_text noise_nototal.txt "onoise_total.m.xsa.xm3.m = 3e-04\nonoise_total.m.xsa.xm3.m.id = 3e-04\n"
 
     test noise_arguments {
-        rejected noise {*}$noise
-        rejected_for *s1var* noise {*}$noise s1var=-1e-20 outvar=1e-18
-        rejected noise {*}$noise s1var=1e-20 s3var=1e-20
-        rejected noise {*}[lrange $noise 0 end-1] s1var=1e-20
-        rejected noise {*}$noise s1var=1e-20 alpha=0.2
-        rejected noise {*}[lreplace $noise 1 1 alpha=3.0] s1var=1e-20
-        rejected noise {*}$noise s1var=1e-20 band_hi=200e3
+        rejected_for "*no memory*" noise {*}$noise
+        rejected_for "*cannot read*" noise {*}$noise memory=a:s1:absent.txt:xsa
+        rejected_for "*line 2*" noise {*}$noise memory=a:s1:noise_garbled.txt:xsa
+        rejected_for "*onoise_total*" noise {*}$noise memory=a:s1:noise_nototal.txt:xsa
+        rejected_for "*no device*" noise {*}$noise memory=a:s1:noise_ab.txt:xsz
+        rejected_for "*unknown group*" noise {*}$noise memory=a:s3:noise_ab.txt:xsa
+        rejected_for "*twice*" noise {*}$noise memory=a:s1:noise_ab.txt:xsa memory=a:s2:noise_ab.txt:xsa
+        rejected_for "*NAME:GROUP*" noise {*}$noise memory=a:s1:noise_ab.txt
+        rejected_for "*conductance*" noise {*}$noise conductance=conductance_none.txt \
+            memory=a:s1:noise_ab.txt:xsa
+        rejected noise {*}[lrange $noise 0 end-1] memory=a:s1:noise_ab.txt:xsa
+        rejected noise {*}[lreplace $noise 1 1 alpha=3.0] memory=a:s1:noise_ab.txt:xsa
+        rejected noise {*}$noise band_hi=200e3 memory=a:s1:noise_ab.txt:xsa
     }
 
     # every reader against bad files
@@ -739,6 +806,166 @@ try {
                 rejected_for "*outside the file's time range*" $script {*}[with $good $option $value]
             }
         }} $script $good $ranges]
+    }
+
+    # divider ladder
+
+    # each code holds a plus and then a minus state, and every current carries an offset
+    # that only the difference of the two states cancels
+    set ladder_interval 10e-6
+    proc ladder_wave {name codes errors {signs {1 -1}}} {
+        set rows {}
+        set k 0
+        foreach code $codes error $errors {
+            set share [expr {($code + 1) / 32.0}]
+            foreach sign $signs {
+                set top [expr {$sign * 1e-6 + 3e-9}]
+                set fwd [expr {$sign * 1e-6 * $share * (1 + $error) - 2e-9}]
+                set damp [expr {$sign * 0.5e-6 * $share * (1 + 2 * $error) + 1e-9}]
+                set input [expr {$sign * 3e-6 + 5e-9}]
+                set inout [expr {$sign * 3e-6 * $share / 11 * (1 - $error) + 4e-10}]
+                foreach fraction {0.1 0.9} {
+                    set t [expr {($k + $fraction) * $::ladder_interval}]
+                    lappend rows [list $t $top $fwd $damp $input $inout]
+                }
+                incr k
+            }
+        }
+        write_wave $name {time top fwd damp input inout} $rows
+    }
+    ladder_wave ladder.txt {0 11 15 31} {0.005 -0.003 0.012 -0.0005}
+    ladder_wave ladder_reordered.txt {11 0} {-0.003 0.005}
+    ladder_wave ladder_swapped.txt {0 11 15 31} {0.005 -0.003 0.012 -0.0005} {-1 1}
+    set ladder [list first=[expr {0.5 * $ladder_interval}] interval=$ladder_interval \
+        code=0 code=11 code=15 code=31]
+
+    test ladder_known_ratios {
+        set result [figures ladder file=ladder.txt {*}$ladder]
+        foreach code {0 11 15 31} error {0.5 -0.3 1.2 -0.05} {
+            near [dict get $result err_c${code}_pct] $error 1e-6 err_c${code}_pct
+            near [dict get $result damp_err_c${code}_pct] [expr {2 * $error}] 1e-6 damp_err_c${code}_pct
+            near [dict get $result input_err_c${code}_pct] [expr {-$error}] 1e-6 input_err_c${code}_pct
+        }
+        if {[dict size $result] != 12} {
+            error "printed [dict keys $result]"
+        }
+    }
+
+    test ladder_code_order {
+        set spacing [lrange $ladder 0 1]
+        set result [figures ladder file=ladder_reordered.txt {*}$spacing code=11 code=0]
+        near [dict get $result err_c11_pct] -0.3 1e-6 err_c11_pct
+        near [dict get $result err_c0_pct] 0.5 1e-6 err_c0_pct
+        set result [figures ladder file=ladder_reordered.txt {*}$spacing code=0 code=11]
+        if {abs([dict get $result err_c0_pct] - 0.5) < 1.0} {
+            error "codes read in the wrong order gave err_c0_pct [dict get $result err_c0_pct]"
+        }
+    }
+
+    test ladder_states_swapped {
+        rejected_for "*does not follow*" ladder file=ladder_swapped.txt {*}$ladder
+    }
+
+    test ladder_arguments {
+        set spacing [lrange $ladder 0 1]
+        rejected_for "*code*" ladder file=ladder.txt {*}$spacing
+        rejected_for "*between 0 and 31*" ladder file=ladder.txt {*}$spacing code=32
+        rejected_for "*twice*" ladder file=ladder.txt {*}$spacing code=0 code=0
+        rejected_for "*integer*" ladder file=ladder.txt {*}$spacing code=1.5
+        rejected_for "*positive*" ladder file=ladder.txt first=5e-6 interval=0 code=0
+        rejected_for "*time range*" ladder file=ladder.txt {*}$ladder code=1
+    }
+
+    edit_wave ladder.txt ladder_garbled.txt {lreplace $lines 5 5 " 2.1e-05  1.0e-06  2.5e-08  -"}
+    rename_column ladder.txt ladder_renamed.txt damp
+
+    test ladder_bad_files {
+        rejected_for "*cannot read*" ladder file=absent.txt {*}$ladder
+        rejected_for "*has no column*" ladder file=ladder_renamed.txt {*}$ladder
+        rejected_for "*line*" ladder file=ladder_garbled.txt {*}$ladder
+    }
+
+    # trim DAC
+
+    # one code every 10 us; the figures come from the recorded code, whatever the order
+    set dac_interval 10e-6
+    proc dac_wave {name codes outputs} {
+        set rows {}
+        set k 0
+        foreach code $codes {
+            foreach fraction {0.1 0.9} {
+                lappend rows [list [expr {($k + $fraction) * $::dac_interval}] [dict get $outputs $code] $code]
+            }
+            incr k
+        }
+        write_wave $name {time dac code} $rows
+    }
+
+    # 50 nA steps and 1.5 nA at code 16, except one step of 40 nA and one of 62 nA
+    proc dac_outputs {small large} {
+        set outputs {}
+        for {set code 0} {$code < 32} {incr code} {
+            set current [expr {($code - 16) * 50e-9 + 1.5e-9}]
+            if {$code > $small} {
+                set current [expr {$current - 10e-9}]
+            }
+            if {$code > $large} {
+                set current [expr {$current + 12e-9}]
+            }
+            dict set outputs $code $current
+        }
+        return $outputs
+    }
+    set down {}
+    for {set code 31} {$code >= 0} {incr code -1} {
+        lappend down $code
+    }
+    set up [lreverse $down]
+    dac_wave dac_down.txt $down [dac_outputs 5 20]
+    dac_wave dac_up.txt $up [dac_outputs 5 20]
+    dac_wave dac_swapped.txt $down [dac_outputs 20 5]
+    dac_wave dac_twice.txt [lreplace $down end end 31] [dac_outputs 5 20]
+    set dac [list first=[expr {0.5 * $dac_interval}] interval=$dac_interval]
+
+    test dac_known_steps {
+        foreach file {dac_down.txt dac_up.txt} {
+            set result [figures dac file=$file {*}$dac]
+            near [dict get $result step_min_na] 40.0 1e-6 "step_min_na of $file"
+            near [dict get $result step_max_na] 62.0 1e-6 "step_max_na of $file"
+            near [dict get $result zero_na] -8.5 1e-6 "zero_na of $file"
+            near [dict get $result low_na] -798.5 1e-6 "low_na of $file"
+            near [dict get $result high_na] 753.5 1e-6 "high_na of $file"
+        }
+    }
+
+    test dac_steps_swapped {
+        set result [figures dac file=dac_swapped.txt {*}$dac]
+        near [dict get $result step_min_na] 40.0 1e-6 step_min_na
+        near [dict get $result step_max_na] 62.0 1e-6 step_max_na
+        near [dict get $result zero_na] 13.5 1e-6 zero_na
+    }
+
+    foreach {name code} {dac_high.txt 3.2e+01 dac_fraction.txt 3.05e+01} {
+        edit_wave dac_down.txt $name [format {
+            lreplace $lines 1 2 " 1.0e-06  7.5e-07  %s" " 9.0e-06  7.5e-07  %s"
+        } $code $code]
+    }
+
+    test dac_codes {
+        rejected_for "*twice*" dac file=dac_twice.txt {*}$dac
+        rejected_for "*not one of*" dac file=dac_high.txt {*}$dac
+        rejected_for "*not one of*" dac file=dac_fraction.txt {*}$dac
+    }
+
+    edit_wave dac_down.txt dac_garbled.txt {lreplace $lines 9 9 " 4.1e-05  7.0e-07  2.8e+O1"}
+    rename_column dac_down.txt dac_renamed.txt code
+
+    test dac_bad_files {
+        rejected_for "*cannot read*" dac file=absent.txt {*}$dac
+        rejected_for "*has no column*" dac file=dac_renamed.txt {*}$dac
+        rejected_for "*line*" dac file=dac_garbled.txt {*}$dac
+        rejected_for "*time range*" dac file=dac_down.txt first=1e-5 interval=$dac_interval
+        rejected_for "*missing*" dac file=dac_down.txt first=5e-6
     }
 
 } finally {

@@ -96,7 +96,7 @@ C {lab_pin.sym} -260 340 0 0 {name=l58 sig_type=std_logic lab=off3}
 C {lab_pin.sym} -260 360 0 0 {name=l59 sig_type=std_logic lab=off4}
 C {lab_pin.sym} -160 -40 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 400 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {int2.sym} 360 0 0 0 {name=xint2}
+C {core.sym} 360 0 0 0 {name=xint2}
 C {lab_pin.sym} 460 0 0 1 {name=l62 sig_type=std_logic lab=fwd}
 C {lab_pin.sym} 260 0 0 0 {name=l63 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 260 20 0 0 {name=l64 sig_type=std_logic lab=vx}

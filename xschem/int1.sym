@@ -42,8 +42,8 @@ B 5 97.5 17.5 102.5 22.5 {name=fwd dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=iout dir=out}
 B 5 -102.5 17.5 -97.5 22.5 {name=vxb dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vg dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=iba dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=ibb dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=ibs dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=ibh dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=phi1 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=phi1e dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=phi2 dir=in}
@@ -66,8 +66,8 @@ T {fwd} 75 13.5 0 1 0.2 0.2 {}
 T {iout} 75 33.5 0 1 0.2 0.2 {}
 T {vxb} -75 13.5 0 0 0.2 0.2 {}
 T {vg} -75 33.5 0 0 0.2 0.2 {}
-T {iba} -75 53.5 0 0 0.2 0.2 {}
-T {ibb} -75 73.5 0 0 0.2 0.2 {}
+T {ibs} -75 53.5 0 0 0.2 0.2 {}
+T {ibh} -75 73.5 0 0 0.2 0.2 {}
 T {phi1} -75 93.5 0 0 0.2 0.2 {}
 T {phi1e} -75 113.5 0 0 0.2 0.2 {}
 T {phi2} -75 133.5 0 0 0.2 0.2 {}
