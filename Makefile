@@ -52,7 +52,7 @@ crossings:
 measure-tests:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -66,7 +66,7 @@ test: measure-tests signoff pending
 # the layout's reference is integrator 2 without its estimated wire loads
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/core.gds doc/core_layout.png
+	rm -f build/layout/core.gds
 	tclsh scripts/flatten.tcl -drop 'xw*' build/layout/core_schematic.spice core int2 $(CORE_SOURCES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800

@@ -53,13 +53,13 @@ xst out vdd target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xsa1 na1 ha1 va1 vx vg ib0 inj vdd 0 sampler
 xha1 na1 vx vg ib1 vdd 0 holder
 xina1 ina1 na1 vx vg vdd 0 delivery
-xsha1 ina1 vg vx 0 sky130_fd_pr__nfet_01v8 w=11.2 l=10.3 ad=3.25 as=3.25 pd=22.98 ps=22.98
+xsha1 ina1 vg vx 0 sky130_fd_pr__nfet_01v8 w=12.5 l=10.3 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xfba1 vx na1 vx vg vdd 0 delivery
 
 * b1: copy of a1, damping from its own output through a series unit
 xsb1 nb1 hb1 vb1 vx vg ib2 inj vdd 0 sampler
 xhb1 nb1 vx vg ib3 vdd 0 holder
-xdsb1 vb1 vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xdsb1 vb1 vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdpb1 dtop nb1 vx vg vdd 0 delivery
 
 * a2: copy of b2, forward ladder

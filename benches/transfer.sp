@@ -1,8 +1,11 @@
 * memory transfers of the core, integrator 2 alone, with its feedback ladder at code 31
 * a constant current enters a2 in phase 2 as the forward ladder would deliver it, once up and
-* once down, and the copies of a2 and b2 are read every period; the model gives the magnitude of a
-* drain current, so each copy takes the sign of its vds
+* once down; the state is read every period in the feedback ladder's current, which b2 gives
+* while it tracks a2, because device currents are not probed in the extracted core
 .include ../cells/integrator.spice
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/code_drive.spice
 .include clocks.spice
 .param iin=0.1u sign=1
 
@@ -29,26 +32,21 @@ xrf tr fbk 0 sky130_fd_pr__res_high_po w=1 l=55
 
 .ic v(xdut.ha2)=0.168 v(xdut.hb2)=0.168
 .control
-save all @m.xdut.xcab.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcab.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcba.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcba.msky130_fd_pr__nfet_01v8[vds]
-tran 20n 117.1875u
-let a2 = -@m.xdut.xcab.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xcab.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
-let b2 = -@m.xdut.xcba.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xcba.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
+tran 20n 78.125u
 let feedback = i(vam)
 let va2 = v(fwd)
 let vb2 = v(xdut.nb2)
-linearize a2 b2 feedback va2 vb2
+linearize feedback va2 vb2
 set wr_singlescale
 set wr_vecnames
-wrdata plus.txt a2 b2 feedback va2 vb2
+wrdata plus.txt feedback va2 vb2
 alterparam sign=-1
 reset
-save all @m.xdut.xcab.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcab.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcba.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcba.msky130_fd_pr__nfet_01v8[vds]
-tran 20n 117.1875u
-let a2 = -@m.xdut.xcab.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xcab.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
-let b2 = -@m.xdut.xcba.msky130_fd_pr__nfet_01v8[id] * (2 * (@m.xdut.xcba.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1)
+tran 20n 78.125u
 let feedback = i(vam)
 let va2 = v(fwd)
 let vb2 = v(xdut.nb2)
-linearize a2 b2 feedback va2 vb2
-wrdata minus.txt a2 b2 feedback va2 vb2
+linearize feedback va2 vb2
+wrdata minus.txt feedback va2 vb2
+
 .endc

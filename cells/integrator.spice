@@ -93,19 +93,19 @@ xsfw ofw fwd vxb phi2 phi1 vss steer
 * the ladder takes 1/11 of iin, which sets the input coefficient a = 0.468 for unity gain at 8 kHz
 xin in oin vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsin oin sum vxb phi1 phi2 vss steer
-xsh1 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh2 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh3 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh4 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh5 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh6 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh7 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh8 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh9 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xsh10 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xsh1 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh2 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh3 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh4 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh5 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh6 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh7 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh8 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh9 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh10 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * damping on b1 own node, a series unit halves the ladder
-xdsr vb1 vg dtop vss sky130_fd_pr__nfet_01v8 w=1.12 l=10.3 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xdsr vb1 vg dtop vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdp dtop odp vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsdpa odp tstb odq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdpb odq phi2 nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -95,3 +95,70 @@ typical corner unless stated.
      - Rule for the calibration engine: wait 128 periods after cal_en rises
        before the first bit. The engine is not built yet.
      - none yet
+
+Review of the first landing
+---------------------------
+
+The landed channel and the revision of the plan were reviewed again against the
+specification's SM integrator. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The memories carry no correlated double sampling of the amplifier offset; each
+       memory's sampling and hold pairs add their own offsets, 202 uV between the
+       sampling virtual grounds of A2 and B2 at code 0.
+     - degrades the code-0 offset, blocks the coefficient rows
+     - One sampling and one hold amplifier serve both memories of an integrator (cell
+       ``pair``), so each offset enters the two transfers of the A-B loop with opposite
+       signs and cancels every period. See the note on the memory pair.
+     - bench ``transfer`` (offset a period and virtual-ground difference of the core),
+       coefficient benches (``int1_offset_na``, ``int2_offset_na``, ``int*_vground_uv``)
+   * - The second state of the coefficient benches was read without its sign, which
+       folded every run where it crossed zero.
+     - blocks the coefficient rows (measurement)
+     - The copy current takes the sign of the device's vds. See the note on the copy
+       current.
+     - coefficient benches
+   * - A feedback factor of 0.45 and folded-cascode sinks that give over half of the
+       noise put the sampled noise at 15 nA a memory against 1.0 nA.
+     - blocks the dynamic range row
+     - Three attempts with their figures are in the note on the dynamic range attempts.
+       The best, 39.7 dB, stays in ``signoff/pending``.
+     - bench ``noise`` (feedback factor, sampled noise and largest contributors of each
+       memory)
+   * - CDS adds a second noise sample of its own (finding 10 of the plan's review).
+     - blocks the dynamic range row
+     - No CDS capacitor is used; the pair cancels offset and low-frequency noise without
+       a second sample.
+     - bench ``noise``
+   * - Ch of at least 40 pF (finding 11).
+     - blocks the dynamic range row
+     - Not met: with 40 pF the output pole of the sampling amplifier fell to its crossing,
+       and kT/Ch is not the dominant noise. Ch is 20 pF.
+     - note on the dynamic range attempts, bench ``loop``
+   * - The offset a period comes from the virtual-ground difference, 134 nA per mV
+       (finding 12).
+     - degrades the code-0 offset
+     - Printed by the core's transfer bench: -0.55 nA a period and 4 uV at tt on the
+       schematic, -1.5 to +1.4 nA on the extracted core.
+     - bench ``transfer`` in ``signoff/core.toml`` and ``signoff/biquad.toml``
+   * - Settling of 0.05 % a transfer leaks 0.1 % a period (finding 13).
+     - degrades the centre frequency at code 0
+     - The leak a period is printed. The schematic core leaks -0.005 % at tt, -0.21 % at
+       ss_cold and -0.06 % at ff_hot; the extracted core 0.4 to 0.8 %, from the wiring on
+       the switched input of the hold amplifier.
+     - bench ``transfer``, coefficient benches (``int*_leak_pct``)
+   * - The noise and loop benches fixed vg at 1.2 V and vx at 0.169 V.
+     - degrades every corner figure of those benches
+     - Both take vg and vx from the bias cell and the vx buffer.
+     - benches ``noise``, ``loop`` (they print ``vg_v`` and ``vx_v``)
+   * - The class-AB bias stacks of the amplifiers collapse at 1.4 V and 0 C.
+     - blocks the slow-corner function rows
+     - Class-A outputs in every amplifier. See the note on the class-A output.
+     - bench ``loop`` at every corner, ``runs/crossings.txt``

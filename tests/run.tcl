@@ -751,6 +751,63 @@ try {
         rejected noise {*}$noise band_hi=200e3 memory=a:s1:noise_ab.txt:xsa
     }
 
+    # transfer
+
+    # the state read through a ladder of gain 0.2, falling with a positive input
+    proc transfer_wave {name sign leak input offset} {
+        set state 0.0
+        set rows {}
+        for {set k 0} {$k < 30} {incr k} {
+            set t [expr {$k * $::period}]
+            lappend rows [list [expr {$t + 1.0e-6}] [expr {-0.2 * $state}] 0.168 0.16801]
+            lappend rows [list [expr {$t + 1.8e-6}] [expr {-0.2 * $state}] 0.168 0.16801]
+            lappend rows [list [expr {$t + 3.0e-6}] [expr {-0.2 * $state}] 0.168015 0.16801]
+            lappend rows [list [expr {$t + 3.8e-6}] [expr {-0.2 * $state}] 0.168015 0.16801]
+            set state [expr {(1.0 - $leak) * $state + $sign * $input + $offset}]
+        }
+        write_wave $name {time feedback va2 vb2} $rows
+    }
+    transfer_wave transfer_plus.txt 1.0 0.001 1e-7 3e-9
+    transfer_wave transfer_minus.txt -1.0 0.001 1e-7 3e-9
+    set transfer [list period=$period first=1.8e-6 shift=1.2e-6 gain=0.2 count=20]
+
+    test transfer_known {
+        set result [figures transfer fileplus=transfer_plus.txt fileminus=transfer_minus.txt {*}$transfer]
+        near [dict get $result leak_pct] 0.1 1e-4 leak_pct
+        near [dict get $result offset_na] 3.0 1e-3 offset_na
+        near [dict get $result input_na] 100.0 1e-3 input_na
+        near [dict get $result vground_uv] 5.0 1e-3 vground_uv
+    }
+
+    test transfer_runs_swapped {
+        set result [figures transfer fileplus=transfer_minus.txt fileminus=transfer_plus.txt {*}$transfer]
+        near [dict get $result offset_na] -3.0 1e-3 offset_na
+        near [dict get $result input_na] 100.0 1e-3 input_na
+    }
+
+    test transfer_gain_scales {
+        set result [figures transfer fileplus=transfer_plus.txt fileminus=transfer_minus.txt \
+            {*}[lreplace $transfer 3 3 gain=0.1]]
+        near [dict get $result offset_na] 6.0 1e-3 offset_na
+        near [dict get $result input_na] 200.0 1e-3 input_na
+    }
+
+    edit_wave transfer_minus.txt transfer_garbled.txt {lreplace $lines 12 12 " 1.0e-05  2.0e-0.8  0.168  0.168"}
+    rename_column transfer_minus.txt transfer_renamed.txt vb2
+    transfer_wave transfer_still_plus.txt 1.0 0.001 0.0 3e-9
+    transfer_wave transfer_still_minus.txt -1.0 0.001 0.0 3e-9
+
+    test transfer_refusals {
+        set runs {fileplus=transfer_plus.txt fileminus=transfer_minus.txt}
+        rejected_for "*cannot read*" transfer fileplus=transfer_plus.txt fileminus=absent.txt {*}$transfer
+        rejected_for "*line*" transfer fileplus=transfer_plus.txt fileminus=transfer_garbled.txt {*}$transfer
+        rejected_for "*has no column*" transfer fileplus=transfer_plus.txt fileminus=transfer_renamed.txt {*}$transfer
+        rejected_for "*shift*" transfer {*}$runs {*}[lreplace $transfer 2 2 shift=5e-6]
+        rejected_for "*gain*" transfer {*}$runs {*}[lreplace $transfer 3 3 gain=0]
+        rejected_for "*outside*" transfer {*}$runs {*}[lreplace $transfer end end count=40]
+        rejected_for "*input*" transfer fileplus=transfer_still_plus.txt fileminus=transfer_still_minus.txt {*}$transfer
+    }
+
     # every reader against bad files
 
     proc with {arguments key value} {
