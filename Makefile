@@ -42,7 +42,7 @@ readout: netlist
 crossings:
 	mkdir -p runs build
 	@status=0; \
-	$(SIGNOFF) sim runs/crossings.toml startup loop ladder comparator_offset dac_steps \
+	$(SIGNOFF) sim runs/crossings.toml startup loop transfer ladder comparator_offset dac_steps \
 	  --corner ss_1v8,ff_1v4,ss_passives_low,ff_passives_high -j $(JOBS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=1; \
 	{ echo "Schematic runs of signoff sim runs/crossings.toml: ss_1v8 is ss at 1.8 V and 0 C with res and cap high, ff_1v4 is ff at 1.4 V and 70 C with res and cap low, ss_passives_low is ss at 1.4 V and 0 C with res and cap low, ff_passives_high is ff at 1.8 V and 70 C with res and cap high."; \

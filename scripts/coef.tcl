@@ -18,7 +18,7 @@ proc largest_gap {values others} {
 
 measure::run {
     set options [measure::arguments $argv \
-        {fileplus fileminus period first step c1 c2 late} {count 64 shift 0}]
+        {fileplus fileminus period first step c1 c2 late} {count 64 shift 0 replica replica.txt}]
     set period [measure::positive [dict get $options period] period]
     set first [measure::real [dict get $options first] first]
     set count [measure::whole [dict get $options count] count 3]
@@ -34,6 +34,18 @@ measure::run {
         error "late must lie between -period and 0: $late"
     }
 
+    # the second state is the current of the replica sweep at the copy's own vds
+    set sweep [measure::read_table [dict get $options replica]]
+    set drains [measure::column $sweep drain]
+    set currents [measure::column $sweep current]
+    set previous -Inf
+    foreach drain $drains {
+        if {!($drain > $previous)} {
+            error "[dict get $sweep path] drain does not increase at $drain"
+        }
+        set previous $drain
+    }
+
     # the first state and the memories that sample with it are read at first, the
     # second state and its memories shift later, at the end of the other phase
     set second [expr {$first + $shift}]
@@ -41,7 +53,11 @@ measure::run {
         set table [measure::read_table [dict get $options file$run]]
         set times [measure::timebase $table]
         set end1($run) [measure::sample $times [measure::column $table s1] $first $period $count]
-        set end2($run) [measure::sample $times [measure::column $table s2] $second $period $count]
+        set end2($run) {}
+        foreach held [measure::sample $times [measure::column $table held] $second $period $count] \
+                far [measure::sample $times [measure::column $table far] $second $period $count] {
+            lappend end2($run) [measure::interpolate $drains $currents [expr {$held - $far}]]
+        }
         set early1($run) [measure::sample $times [measure::column $table s1] \
             [expr {$first + $late}] $period $count]
         foreach node {va1 vb2} {

@@ -513,9 +513,24 @@ try {
 
     # coef
 
-    # virtual grounds va1 vb1 va2 vb2, constant
+    # virtual grounds va1 vb1 va2 vb2, constant; the second state is written as the held and
+    # far voltages of a copy of 1 mS, read back through a linear replica sweep
     set grounds {0.17001 0.17 0.169975 0.17}
-    set coef_columns {time s1 s2 va1 vb1 va2 vb2}
+    set coef_columns {time s1 held far va1 vb1 va2 vb2}
+    proc copy {s2} {
+        list [expr {0.17 - $s2 / 1e-3}] 0.17
+    }
+    proc replica {name conductance} {
+        set rows {}
+        for {set k -30} {$k <= 40} {incr k} {
+            set drain [expr {$k * 0.01}]
+            lappend rows [list [expr {$k + 30}] $drain [expr {-$conductance * $drain}]]
+        }
+        write_wave $name {sweep drain current} $rows
+    }
+    replica replica.txt 1e-3
+    replica replica_double.txt 2e-3
+    write_wave replica_backward.txt {sweep drain current} {{0 0.1 -1e-4} {1 0.0 0.0} {2 0.2 -2e-4}}
 
     proc coef_wave {name sign c1 c2 offsets bump moves} {
         set step 1e-6
@@ -523,7 +538,7 @@ try {
         lassign $offsets offset1 offset2
         set s1 $offset1
         set s2 $offset2
-        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
+        set rows [list [list 0.0 $s1 {*}[copy $s2] {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
             set rise [expr {$k == $bump ? 1.5 : 1.0}]
@@ -532,11 +547,11 @@ try {
             if {[dict exists $moves $k]} {
                 set early [expr {$s1 - [dict get $moves $k] * $increment}]
             }
-            lappend rows [list [expr {$t - 0.6e-6}] $early $s2 {*}$::grounds]
+            lappend rows [list [expr {$t - 0.6e-6}] $early {*}[copy $s2] {*}$::grounds]
             set s2 [expr {$s2 - $c2 * $s1}]
-            lappend rows [list $t $s1 $s2 {*}$::grounds]
+            lappend rows [list $t $s1 {*}[copy $s2] {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2 {*}$::grounds]
+        lappend rows [list [expr {$t + $::period / 2}] $s1 {*}[copy $s2] {*}$::grounds]
         write_wave $name $::coef_columns $rows
     }
 
@@ -584,16 +599,16 @@ try {
     proc shifted_wave {name sign c1 c2 delay} {
         set s1 0.0
         set s2 0.0
-        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
+        set rows [list [list 0.0 $s1 {*}[copy $s2] {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
             set s1 [expr {$s1 + $sign * $c1 * 1e-6}]
-            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2 {*}$::grounds]
-            lappend rows [list $t $s1 $s2 {*}$::grounds]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 {*}[copy $s2] {*}$::grounds]
+            lappend rows [list $t $s1 {*}[copy $s2] {*}$::grounds]
             set s2 [expr {$s2 - $c2 * $s1}]
-            lappend rows [list [expr {$t + $delay}] $s1 $s2 {*}$::grounds]
+            lappend rows [list [expr {$t + $delay}] $s1 {*}[copy $s2] {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period * 0.9}] $s1 $s2 {*}$::grounds]
+        lappend rows [list [expr {$t + $::period * 0.9}] $s1 {*}[copy $s2] {*}$::grounds]
         write_wave $name $::coef_columns $rows
     }
     shifted_wave shifted_plus.txt 1 0.1 0.25 1.95e-6
@@ -616,15 +631,15 @@ try {
     proc leaky_wave {name sign c1 c2 leak1 leak2 offset1 offset2} {
         set s1 0.0
         set s2 0.0
-        set rows [list [list 0.0 $s1 $s2 {*}$::grounds]]
+        set rows [list [list 0.0 $s1 {*}[copy $s2] {*}$::grounds]]
         for {set k 0} {$k < 64} {incr k} {
             set t [expr {(10 + $k) * $::period}]
             set s1 [expr {(1 - $leak1) * $s1 + $sign * $c1 * 1e-6 + $offset1}]
             set s2 [expr {(1 - $leak2) * $s2 - $c2 * $s1 + $offset2}]
-            lappend rows [list [expr {$t - 0.6e-6}] $s1 $s2 {*}$::grounds]
-            lappend rows [list $t $s1 $s2 {*}$::grounds]
+            lappend rows [list [expr {$t - 0.6e-6}] $s1 {*}[copy $s2] {*}$::grounds]
+            lappend rows [list $t $s1 {*}[copy $s2] {*}$::grounds]
         }
-        lappend rows [list [expr {$t + $::period / 2}] $s1 $s2 {*}$::grounds]
+        lappend rows [list [expr {$t + $::period / 2}] $s1 {*}[copy $s2] {*}$::grounds]
         write_wave $name $::coef_columns $rows
     }
     leaky_wave leaky_plus.txt 1 0.1 0.25 0.002 0.001 3e-9 -7e-9
@@ -661,6 +676,15 @@ try {
         coef_wave flat_plus.txt 1 0.0 0.3 {1e-7 0} -1 {}
         coef_wave flat_minus.txt -1 0.0 0.3 {-1e-7 0} -1 {}
         rejected_for "*period to period*" coef fileplus=flat_plus.txt fileminus=flat_minus.txt {*}$coef
+    }
+
+    test coef_replica {
+        set runs {fileplus=coef_plus.txt fileminus=coef_minus.txt}
+        set doubled [figures coef {*}$runs {*}$coef replica=replica_double.txt]
+        near [dict get $doubled int2_err_pct] [expr {100 * (2 * 0.291 / 0.3 - 1)}] 1e-3 "int2_err_pct at twice the conductance"
+        near [dict get $doubled int1_err_pct] 2.0 1e-4 "int1_err_pct at twice the conductance"
+        rejected_for "*cannot read*" coef {*}$runs {*}$coef replica=absent.txt
+        rejected_for "*does not increase*" coef {*}$runs {*}$coef replica=replica_backward.txt
     }
 
     # noise
@@ -831,7 +855,7 @@ try {
         thd.txt thd_renamed.txt iout
         psr.txt psr_renamed.txt iout
         impulse.txt impulse_renamed.txt iout
-        coef_minus.txt coef_renamed.txt s2
+        coef_minus.txt coef_renamed.txt held
     } {
         rename_column $source $target $old
     }

@@ -1,0 +1,562 @@
+set out [file normalize build/layout]
+set schematic [file join $out core_schematic.spice]
+set strap_pitch 0.6
+set strap_width 0.32
+set spine_pitch 0.8
+set lead_width 0.6
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# via1 with the wider metal1 enclosure that the kit's deck asks for on two adjacent edges
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via {kind x y} {
+    set half [dict get {via2 0.14 via3 0.16} $kind]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+proc place {master x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $master $orient child 0 0
+    select clear
+}
+
+proc extent {cell} {
+    load $cell -silent
+    select top cell
+    set values {}
+    foreach value [box values] {
+        lappend values [expr {$value * [cif scale out]}]
+    }
+    select clear
+    return $values
+}
+
+# schematic
+proc read_netlist {file} {
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set ports {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line {;}] 0]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+        } elseif {[string match {[xX]*} [lindex $words 0]]} {
+            set index [lsearch -glob $words sky130_fd_pr__*]
+            if {$index < 2} {
+                error "$file: no kit device in \"$line\""
+            }
+            set device [dict create model [string range [lindex $words $index] 14 end] \
+                nodes [lrange $words 1 [expr {$index - 1}]]]
+            foreach word [lrange $words [expr {$index + 1}] end] {
+                lassign [split $word =] key value
+                dict set device $key $value
+            }
+            dict set devices [lindex $words 0] $device
+        }
+    }
+    if {$ports eq ""} {
+        error "$file has no .subckt line"
+    }
+    return [list $ports $devices]
+}
+
+# unit device, centred on the cell origin
+# the kit generator centres its bounding box, so a transistor's gate sits above the origin by half
+# the difference of the poly overhangs below (contact) and above (plain extension), on the 5 nm grid
+proc unit {model w l} {
+    set name [string map {. p} ${model}_w${w}_l${l}]
+    set new [expr {[lsearch -exact [cellname list allcells] $name] < 0}]
+    if {$new} {
+        load $name -silent
+        box values 0 0 0 0
+    }
+
+    # the kit draws high-resistance poly at its listed widths only, but its narrowest generator takes
+    # any width and Magic extracts that as the generic device
+    # it is drawn upright and placed on its side, its end contacts centred 1.0 beyond l/2, with 0.4
+    # more room than a transistor to the ties (poly.9)
+    if {$model eq "res_high_po"} {
+        if {$new} {
+            sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+                [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $w l $l guard 0 vias 1]]
+        }
+        return [dict create master $name orient 90 lift 0 half [expr {$l / 2.0 + 2.5}] \
+            sd [expr {$l / 2.0 + 1.0}] low -0.45 high 0.45 gate "" top 1.0 bottom -1.0]
+    }
+
+    if {$new} {
+        sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+            [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]]
+    }
+    set rules $sky130::ruleset
+    # the pfet generator keeps its poly contact 0.32 from the gate
+    set gate_to_polycont [expr {[string match pfet* $model] ? 0.32 : [dict get $rules gate_to_polycont]}]
+    set contact [dict get $rules contact_size]
+    set lift [expr {0.005 * round(($gate_to_polycont + $contact / 2.0 + [dict get $rules poly_surround] \
+        - [dict get $rules gate_extension]) / 2.0 / 0.005)}]
+    set gate [expr {-$w / 2.0 - $gate_to_polycont}]
+    return [dict create master $name orient 0 lift $lift \
+        half [expr {$l / 2.0 + [dict get $rules diff_extension]}] \
+        sd [expr {$l / 2.0 + [dict get $rules gate_to_diffcont]}] \
+        low [expr {-$w / 2.0}] high [expr {$w / 2.0}] gate $gate \
+        top [expr {$w / 2.0 + [dict get $rules gate_extension]}] \
+        bottom [expr {$gate - $contact / 2.0 - [dict get $rules poly_surround]}]]
+}
+
+# row of devices of one kind in a ring of substrate ties, or of n-well ties in an n-well
+# sequence: schematic device names, each entry one finger of equal width, ~ puts the source on the
+# left, dummy at either end
+# source and drain nets get a metal2 strap above the row and gate nets one below, except a net of
+# exactly two facing terminals of two devices, which is joined in metal1
+# returns the pieces of metal that the spines reach, {net layer y x}, in the row's coordinates, and
+# keeps each strap as {y x0 x1} in spans under the cell and {net up} or {net down}
+proc row {cell sequence} {
+    global devices uses placed spans strap_pitch strap_width
+
+    # units
+    set fingers {}
+    foreach entry $sequence {
+        if {$entry ne "dummy"} {
+            dict incr fingers [string trimleft $entry ~]
+        }
+    }
+    set units {}
+    foreach entry $sequence {
+        if {$entry eq "dummy"} {
+            lappend units {}
+            continue
+        }
+        set name [string trimleft $entry ~]
+        set device [dict get $devices $name]
+        set model [dict get $device model]
+        if {$model eq "res_high_po"} {
+            lassign [dict get $device nodes] left right body
+            set gate ""
+        } else {
+            lassign [dict get $device nodes] left gate right body
+        }
+        if {[string index $entry 0] eq "~"} {
+            lassign [list $right $left] left right
+        }
+        set w [format %g [expr {[dict get $device w] / double([dict get $fingers $name])}]]
+        lappend units [dict create name $name model $model left $left gate $gate right $right body $body \
+            geometry [unit $model $w [dict get $device l]]]
+        dict incr placed $name
+    }
+    set count [llength $units]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $units $i] ne ""} continue
+        if {$i != 0 && $i != $count - 1} {
+            error "$cell: dummy $i is not at an end of the row"
+        }
+        set neighbour [lindex $units [expr {$i == 0 ? 1 : $i - 1}]]
+        lset units $i [dict create name dummy model [dict get $neighbour model] \
+            geometry [dict get $neighbour geometry]]
+    }
+    set model [dict get [lindex $units 0] model]
+    set well [string match pfet* $model]
+    set tie [expr {$well ? "vdd" : "vss"}]
+    foreach unit $units {
+        if {[dict get $unit model] ne $model} {
+            error "$cell mixes $model and [dict get $unit model]"
+        }
+        if {[dict exists $unit body] && [dict get $unit body] ne $tie} {
+            error "[dict get $unit name] has its body on [dict get $unit body], not $tie"
+        }
+    }
+
+    # placement
+    load $cell -silent
+    set x 0
+    set upper 0
+    set lower 0
+    for {set i 0} {$i < $count} {incr i} {
+        set unit [lindex $units $i]
+        set geometry [dict get $unit geometry]
+        if {$i > 0} {
+            set x [expr {$x + [dict get [lindex $units [expr {$i - 1}]] geometry half] + 0.32 \
+                + [dict get $geometry half]}]
+        }
+        lset units $i [dict replace $unit x $x]
+        set y [expr {-[dict get $geometry lift]}]
+        box values [um $x] [um $y] [um $x] [um $y]
+        getcell [dict get $geometry master] [dict get $geometry orient] child 0 0
+        identify [dict get $unit name]_$i
+        select clear
+        set upper [expr {max($upper, [dict get $geometry top])}]
+        set lower [expr {min($lower, [dict get $geometry bottom])}]
+    }
+
+    # ties
+    set first [lindex $units 0]
+    set last [lindex $units end]
+    set left [expr {[dict get $first x] - [dict get $first geometry half] - 0.6}]
+    set right [expr {[dict get $last x] + [dict get $last geometry half] + 0.6}]
+    set ring_top [expr {$upper + 0.55}]
+    set ring_bottom [expr {$lower - 0.55}]
+    box values [um $left] [um $ring_bottom] [um $right] [um $ring_top]
+    if {$well} {
+        tech unlock *
+        sky130::guard_ring_draw nsc nsd
+        tech revert
+        rect nwell [expr {$left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$right + 0.4}] [expr {$ring_top + 0.4}]
+    } else {
+        sky130::subconn_guard_draw
+    }
+    set pieces {}
+    foreach x [list $left $right] {
+        box values [um [expr {$x - 0.085}]] [um [expr {$ring_bottom + 0.3}]] \
+            [um [expr {$x + 0.085}]] [um [expr {$ring_top - 0.3}]]
+        sky130::mcon_draw vert
+        via1 $x 0
+        lappend pieces [list $tie metal2 0 [expr {$x - 0.16}]]
+    }
+
+    # terminals, dummies tied to the ring
+    set terminals {}
+    set gates {}
+    for {set i 0} {$i < $count} {incr i} {
+        set unit [lindex $units $i]
+        set geometry [dict get $unit geometry]
+        set x [dict get $unit x]
+        set sd [dict get $geometry sd]
+        if {[dict get $unit name] eq "dummy"} {
+            set y0 [expr {[dict get $geometry gate] - 0.115}]
+            set y1 [dict get $geometry high]
+            if {$i == 0} {
+                rect metal1 [expr {$left - 0.115}] $y0 [expr {$x + $sd + 0.13}] $y1
+            } else {
+                rect metal1 [expr {$x - $sd - 0.13}] $y0 [expr {$right + 0.115}] $y1
+            }
+            continue
+        }
+        lappend terminals [list [dict get $unit left] [expr {$x - $sd}] $i left] \
+            [list [dict get $unit right] [expr {$x + $sd}] $i right]
+        if {[dict get $unit gate] ne ""} {
+            lappend gates [list [dict get $unit gate] $x $i]
+        }
+    }
+
+    # neighbours joined in metal1
+    set joined {}
+    foreach net [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]] {
+        set taps [lsearch -all -inline -index 0 -exact $terminals $net]
+        if {[llength $taps] != 2 || [dict get $uses $net] != 2} continue
+        lassign $taps a b
+        if {[lindex $a 3] eq "right" && [lindex $b 3] eq "left" && [lindex $b 2] == [lindex $a 2] + 1
+                && [dict get [lindex $units [lindex $a 2]] name] ne [dict get [lindex $units [lindex $b 2]] name]} {
+            set geometry [dict get [lindex $units [lindex $a 2]] geometry]
+            rect metal1 [expr {[lindex $a 1] - 0.13}] [dict get $geometry low] [expr {[lindex $b 1] + 0.13}] \
+                [dict get $geometry high]
+            lappend joined $net
+        }
+    }
+
+    # straps, source and drain nets above, gate nets below
+    set up {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {$net ni $joined && $net ni $up} {
+            lappend up $net
+        }
+    }
+    set down {}
+    foreach gate $gates {
+        if {[lindex $gate 0] ni $down} {
+            lappend down [lindex $gate 0]
+        }
+    }
+    foreach {nets taps from y0 step} [list $up $terminals low [expr {$ring_top + 0.5}] $strap_pitch \
+            $down $gates gate [expr {$ring_bottom - 0.5}] [expr {-$strap_pitch}]] {
+        set k 0
+        foreach net $nets {
+            set y [expr {$y0 + $k * $step}]
+            set xs {}
+            foreach tap [lsearch -all -inline -index 0 -exact $taps $net] {
+                lassign $tap - x i
+                set end [dict get [lindex $units $i] geometry $from]
+                rect metal1 [expr {$x - 0.13}] [expr {min($end, $y)}] [expr {$x + 0.13}] [expr {max($end, $y)}]
+                via1 $x $y
+                lappend xs $x
+            }
+            set xs [lsort -real $xs]
+            set x0 [expr {[lindex $xs 0] - 0.6}]
+            set x1 [expr {[lindex $xs end] + 0.4}]
+            rect metal2 $x0 [expr {$y - $strap_width / 2.0}] $x1 [expr {$y + $strap_width / 2.0}]
+            lappend pieces [list $net metal2 $y $x0]
+            dict set spans $cell [list $net [expr {$from eq "low" ? "up" : "down"}]] [list $y $x0 $x1]
+            incr k
+        }
+    }
+    return $pieces
+}
+
+# mim capacitor, both plates on metal4 at the generator's contacts
+# the kit generator centres its bounding box, which moves the capacitor left of the cell origin by half
+# of the bottom plate's reach to its contact (end spacing 1.2, half contact 0.16, surround 0.1)
+# returns the left edges of the top plate's metal4 and of the bottom plate's metal3
+proc mim {w l} {
+    set name [string map {. p} mim_w${w}_l${l}]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        load $name -silent
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $w l $l]]
+    }
+    set centre [expr {-(1.2 + 0.16 + 0.1) / 2.0}]
+    return [dict create master $name top [expr {$centre - $w / 2.0 + 0.195}] \
+        bottom [expr {$centre - $w / 2.0 - 0.2}]]
+}
+
+# capacitor with both plates led out to the left on metal4, the bottom plate through a metal3 tab
+# both leads leave near the lower edge, so that a capacitor further left may sit higher up
+proc capacitor {name left base} {
+    global devices placed capacitors
+    set device [dict get $devices $name]
+    lassign [dict get $device nodes] top bottom
+    set l [dict get $device l]
+    set cap [mim [dict get $device w] $l]
+    lassign [extent [dict get $cap master]] x0 y0 x1 y1
+    set x [expr {$left - [dict get $cap bottom] + 2.0}]
+    set y [expr {$base - $y0}]
+    load core -silent
+    place [dict get $cap master] $x $y
+    lappend capacitors [list $name $left $base [expr {$x + $x1}] [expr {$y + $y1}]]
+    dict incr placed $name
+
+    set tab [expr {$y - $l / 2.0 + 2.0}]
+    rect metal3 $left [expr {$tab - 0.5}] [expr {$left + 2.1}] [expr {$tab + 0.5}]
+    via via3 [expr {$left + 0.4}] $tab
+    return [list [list $top metal4 [expr {$tab + 4.0}] [expr {$x + [dict get $cap top]}] $name] \
+        [list $bottom metal4 $tab [expr {$left + 0.24}] $name]]
+}
+
+proc stack {cells left base} {
+    global devices pieces
+    foreach cell $cells {
+        lappend pieces {*}[capacitor $cell $left $base]
+        set base [expr {$base + [dict get $devices $cell l] + 4.4}]
+    }
+}
+
+proc prefixed {prefix sequence} {
+    lmap entry $sequence {
+        if {$entry eq "dummy"} {set entry} else {regsub {^(~?)} $entry "\\1$prefix"}
+    }
+}
+
+# feedback divider, one row with a dummy at each end
+proc divider {prefix} {
+    set units {dummy}
+    foreach bit {4 3 2 1 0} {
+        lappend units ~xd${bit}b ~xd${bit}a xo${bit}a xo${bit}b
+        if {$bit > 0} {
+            lappend units xs$bit
+        }
+    }
+    lappend units xta xtb dummy
+    return [prefixed $prefix $units]
+}
+
+if {[catch {
+    drc off
+    file mkdir $out
+    lassign [read_netlist $schematic] ports devices
+
+    # terminals of each net in the schematic, bodies left out
+    set uses {}
+    dict for {name device} $devices {
+        set nodes [dict get $device nodes]
+        foreach node [lrange $nodes 0 [expr {[string match *fet* [dict get $device model]] ? 2 : 1}]] {
+            dict incr uses $node
+        }
+    }
+    set placed {}
+    set spans {}
+    set capacitors {}
+
+    # rows, bottom to top; the memory devices of A2 and B2 and their copies are common-centroid
+    set sinks [concat {xmdc xmdn xmcp xm3 xm4 xm4 xm3} [lrepeat 9 xm12]]
+    set rows [list \
+        ladder [divider xfb_] \
+        memory {dummy xm_xa_xmi xm_xb_xmi xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi dummy} \
+        switches {xm_xa_xsmi xm_xa_xsvh xm_xsoa xm_xhoa xm_xhoa xm_xsna
+            xm_xsnb xm_xhob xm_xhob xm_xsob xm_xb_xsvh xm_xb_xsmi} \
+        steering {xsba xsab xsfbc xsfba xsfbb xsfbd xti_xn xd2_xn4 xd2_xn3 xd2_xn2 xd2_xn1} \
+        logic {xti_xp xd2_xp4 xd2_xp3 xd2_xp2 xd2_xp1} \
+        sampling_sinks [prefixed xm_xs_ $sinks] \
+        cascodes {xm_xs_xm5 xm_xs_xm6 xm_xh_xm6 xm_xh_xm5} \
+        hold_sinks [prefixed xm_xh_ $sinks] \
+        zeros {xm_xs_xrz xm_xh_xrz} \
+        sampling_sources [prefixed xm_xs_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1
+            xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}] \
+        hold_switches {xm_xhfa ~xm_xhfb xm_xhia ~xm_xhib} \
+        hold_sources [prefixed xm_xh_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1
+            xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}]]
+
+    # spines in the channel left of the rows, from the right
+    set tracks {vss vdd vg vxb sum fbk ibs ibh phi1 phi1e phi2 phi2d tst tstb
+        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 xd2_d1 xd2_d2 xd2_d3
+        xm_xa_ni xm_xb_ni va2 vb2 ha2 hb2 nb2 oab oba ofb xm_sin xm_sout xm_hout
+        xm_xs_vbn xm_xs_vcn xm_xs_vcp xm_xs_f1 xm_xs_f2 xm_xs_o1 xm_xs_ng xm_xs_cz
+        xm_xh_vbn xm_xh_vcn xm_xh_vcp xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz}
+
+    # the hold amplifier's inputs are joined to their switches by short metal3 jumpers and have no
+    # spine, because their charge is shared with the held node at every switching
+    set jumpers {xm_hin xm_hfb}
+
+    # rows, the hold switches under the gates of the hold input pair
+    set local {}
+    foreach {cell sequence} $rows {
+        dict set local $cell [row core_$cell $sequence]
+    }
+    lassign [dict get $spans core_hold_switches {xm_hin up}] - a0 a1
+    lassign [dict get $spans core_hold_sources {xm_hin down}] - b0 b1
+    set shift [dict create hold_switches [expr {0.005 * round((($b0 + $b1 - $a0 - $a1) / 2.0 \
+        - [lindex [extent core_hold_sources] 0] + [lindex [extent core_hold_switches] 0]) / 0.005)}]]
+    set pieces {}
+    set origins {}
+    set y 0
+    set width 0
+    foreach {cell sequence} $rows {
+        lassign [extent core_$cell] x0 y0 x1 y1
+        set dx [expr {[dict exists $shift $cell] ? [dict get $shift $cell] : 0}]
+        load core -silent
+        place core_$cell [expr {$dx - $x0}] [expr {$y - $y0}]
+        dict set origins core_$cell [list [expr {$dx - $x0}] [expr {$y - $y0}]]
+        foreach piece [dict get $local $cell] {
+            lassign $piece net layer py px
+            if {$net in $jumpers} continue
+            lappend pieces [list $net $layer [expr {$py + $y - $y0}] [expr {$px + $dx - $x0}] ""]
+        }
+        if {$cell eq "ladder"} {
+            set base [expr {$y + $y1 - $y0 + 4.0}]
+        } else {
+            set width [expr {max($width, $dx + $x1 - $x0)}]
+        }
+        set y [expr {$y + $y1 - $y0 + 1.5}]
+    }
+
+    # jumpers, each from the switches' strap up to the gate strap where the two overlap
+    load core -silent
+    set taken {}
+    foreach net $jumpers {
+        set ends {}
+        foreach cell {core_hold_switches core_hold_sources} side {up down} {
+            lassign [dict get $origins $cell] ox oy
+            set strap [list $net $side]
+            if {![dict exists $spans $cell $strap]} {
+                error "$net has no $side strap in $cell"
+            }
+            lassign [dict get $spans $cell $strap] sy s0 s1
+            lappend ends [list [expr {$sy + $oy}] [expr {$s0 + $ox}] [expr {$s1 + $ox}]]
+        }
+        lassign $ends a b
+        set x0 [expr {max([lindex $a 1], [lindex $b 1]) + 0.3}]
+        set x1 [expr {min([lindex $a 2], [lindex $b 2]) - 0.3}]
+        set x [expr {0.005 * round(($x0 + $x1) / 2.0 / 0.005)}]
+        set count 0
+        dict for {cell list} $local {
+            incr count [llength [lsearch -all -index 0 -exact $list $net]]
+        }
+        if {$count != 2} {
+            error "$net leaves the hold rows"
+        }
+        if {$x1 < $x0} {
+            error "no room for the jumper of $net"
+        }
+        foreach other $taken {
+            if {abs($other - $x) < 1.0} {
+                error "the jumpers of the hold inputs are too close"
+            }
+        }
+        lappend taken $x
+        via via2 $x [lindex $a 0]
+        via via2 $x [lindex $b 0]
+        rect metal3 [expr {$x - 0.2}] [expr {[lindex $a 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $b 0] + 0.3}]
+    }
+
+    # capacitors above the ladder, the hold capacitors right of the Miller capacitors and these
+    # clear of the upper hold capacitor's leads
+    set miller {xm_xs_xcm xm_xh_xcm}
+    set hold {xm_xa_xch xm_xb_xch}
+    set x [expr {$width + 12.0 + [tcl::mathfunc::max {*}[lmap cell $miller {dict get $devices $cell w}]]}]
+    stack $hold $x $base
+    stack $miller [expr {$width + 4.0}] [expr {[lindex $capacitors end 2] + 10.0}]
+    dict for {name device} $devices {
+        if {![dict exists $placed $name]} {
+            error "$name of the schematic is not placed"
+        }
+    }
+
+    foreach piece $pieces {
+        set net [lindex $piece 0]
+        if {[lsearch -exact $tracks $net] < 0 && [llength [lsearch -all -index 0 -exact $pieces $net]] > 1} {
+            error "net $net needs a spine and has no track"
+        }
+    }
+    foreach net $ports {
+        if {[lsearch -exact $tracks $net] < 0 || [lsearch -index 0 -exact $pieces $net] < 0} {
+            error "port $net is not drawn"
+        }
+    }
+
+    # spines
+    load core -silent
+    set k 0
+    foreach net $tracks {
+        set list [lsearch -all -inline -index 0 -exact $pieces $net]
+        set port [lsearch -exact $ports $net]
+        if {[llength $list] < 2 && $port < 0} continue
+        set xs [expr {-2.0 - $k * $spine_pitch}]
+        set ys {}
+        foreach piece $list {
+            lassign $piece - layer y x owner
+            if {$layer eq "metal2"} {
+                rect metal2 [expr {$xs - 0.2}] [expr {$y - $strap_width / 2.0}] [expr {$x + 0.3}] [expr {$y + $strap_width / 2.0}]
+                via via2 $xs $y
+            } else {
+                foreach capacitor $capacitors {
+                    lassign $capacitor name cx0 cy0 cx1 cy1
+                    if {$name ne $owner && $cx0 < $x && $y > $cy0 - 1.0 && $y < $cy1 + 1.0} {
+                        error "the lead of $net from $owner crosses $name"
+                    }
+                }
+                rect metal4 [expr {$xs - 0.3}] [expr {$y - $lead_width / 2.0}] [expr {$x + 0.3}] [expr {$y + $lead_width / 2.0}]
+                via via3 $xs $y
+            }
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        rect metal3 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$xs + 0.2}] [expr {[lindex $ys end] + 0.3}]
+        if {$port >= 0} {
+            box values [um [expr {$xs - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+                [um [expr {$xs + 0.2}]] [um [expr {[lindex $ys 0] + 0.1}]]
+            label $net c metal3
+            port make [expr {$port + 1}]
+        }
+        incr k
+    }
+
+    load core -silent
+    gds write [file join $out core]
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0
