@@ -16,10 +16,11 @@ netlist: build/channel.spice build/core.spice
 build/channel.spice: xschem/channel.sch $(wildcard xschem/*.sym) xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh
 
-# the drawn core is integrator 2 flattened; cells/core.spice is its committed copy
-build/core.spice: $(CORE_SOURCES) scripts/flatten.tcl
+# the drawn core is integrator 2 flattened without its estimated wire loads, which its
+# extraction replaces; cells/core.spice is its committed copy
+build/core.spice: $(CORE_SOURCES) scripts/flatten.tcl Makefile
 	mkdir -p build
-	tclsh scripts/flatten.tcl $@ core int2 $(CORE_SOURCES)
+	tclsh scripts/flatten.tcl -drop 'xw*' $@ core int2 $(CORE_SOURCES)
 
 core: build/core.spice
 	cp build/core.spice cells/core.spice
@@ -30,14 +31,14 @@ sim: netlist
 psr: netlist
 	$(SIGNOFF) sim signoff/biquad.toml psr -j $(JOBS)
 
-code0: netlist
+code0: netlist layout
 	mkdir -p runs
-	$(SIGNOFF) sim signoff/biquad.toml code0 --corner $(CORNER) -j $(JOBS) | tee runs/code0_$(CORNER).txt
+	$(SIGNOFF) sim runs/records.toml code0 --corner $(CORNER) -j $(JOBS) --out build/signoff/records | tee runs/code0_$(CORNER).txt
 
-readout: netlist
+readout: netlist layout
 	mkdir -p runs
-	$(SIGNOFF) sim signoff/biquad.toml readout --corner $(CORNER) -j $(JOBS) | tee runs/readout_$(CORNER).txt
-	grep -h "^current" build/signoff/biquad.sim.readout/spec/readout/$(CORNER)/run.log >> runs/readout_$(CORNER).txt
+	$(SIGNOFF) sim runs/records.toml readout --corner $(CORNER) -j $(JOBS) --out build/signoff/records | tee runs/readout_$(CORNER).txt
+	grep -h "^current" build/signoff/records/spec/readout/$(CORNER)/run.log >> runs/readout_$(CORNER).txt
 
 crossings:
 	mkdir -p runs build
@@ -63,11 +64,10 @@ pending:
 
 test: measure-tests signoff pending
 
-# the layout's reference is integrator 2 without its estimated wire loads
-layout:
+layout: build/core.spice
 	mkdir -p build/layout
 	rm -f build/layout/core.gds
-	tclsh scripts/flatten.tcl -drop 'xw*' build/layout/core_schematic.spice core int2 $(CORE_SOURCES)
+	cp build/core.spice build/layout/core_schematic.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
 

@@ -146,13 +146,15 @@ specification's SM integrator. The findings and what was done:
        (finding 12).
      - degrades the code-0 offset
      - Printed by the core's transfer bench: -0.55 nA a period and 4 uV at tt on the
-       schematic, -1.5 to +1.4 nA on the extracted core.
+       schematic; 0.47 nA at tt, 2.27 nA at ss_cold and 3.28 nA at ff_hot on the
+       extracted core, which misses the budget at the extremes.
      - bench ``transfer`` in ``signoff/core.toml`` and ``signoff/biquad.toml``
    * - Settling of 0.05 % a transfer leaks 0.1 % a period (finding 13).
      - degrades the centre frequency at code 0
      - The leak a period is printed. The schematic core leaks -0.005 % at tt, -0.21 % at
-       ss_cold and -0.06 % at ff_hot; the extracted core 0.4 to 0.8 %, from the wiring on
-       the switched input of the hold amplifier.
+       ss_cold and -0.06 % at ff_hot. The extracted core leaked 0.4 to 0.8 % until the
+       switched input of the hold amplifier was drawn short (52 fF to 6.7 fF of wiring);
+       it now leaks 0.066 % at tt, -0.25 % at ss_cold and 0.037 % at ff_hot.
      - bench ``transfer``, coefficient benches (``int*_leak_pct``)
    * - The noise and loop benches fixed vg at 1.2 V and vx at 0.169 V.
      - degrades every corner figure of those benches

@@ -123,13 +123,9 @@ schematic in the same signoff run. The 8 kHz tone passes at unity gain and the
 2 kHz tone, at -15.9 dB, makes the slow swell of the envelope. The plot is made
 by `scripts/plot.tcl` (gnuplot) from the run's `wave.txt`.
 
-The calibration read-out was run at tt by `make readout` (`runs/readout_tt.txt`):
-with the stage auto-zeroed, a test current of 25 nA, half a trim step, gives 10 mV
-at the comparator input and the comparator decides its sign right in both
-directions. A 300-period transient at code 0 after a kick (`make code0`,
-`runs/code0_tt.txt`) stays bounded, with the ringing falling to 0.43 of its first
-amplitude, but its untrimmed output sits near -4.5 uA: an offset at the input of
-integrator 2 is multiplied by 1/alpha, 163 at code 0.
+`make readout` and `make code0` run from `runs/records.toml`, outside CI. Their last
+records (`runs/readout_tt.txt`, `runs/code0_tt.txt`) were made with the first landed
+memory and are kept until they are run again on the present one.
 
 ## Sign-off
 
