@@ -21,32 +21,19 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
-* replica of the copy device of a2, apart from the channel: after the runs it is swept with its
-* source at vx and its gate at vg, and the second state is read from the copy's own terminal
-* voltages through that sweep, because the devices of an extracted core have no names
+* replica of the copy device of a2, apart from the channel: in the second run its drain is
+* ramped slowly with its source and gate at the mean vx and vg of the first run, and the second
+* state is read from the copy's own terminal voltages through that ramp, because the devices
+* of an extracted core have no names
 vrg rg 0 1.2
 vrs rs 0 0.17
-vrd rd 0 0.17
+vrd rd 0 pwl(0 0 492.1875u 0.5)
 xreplica rd rg rs 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
 .control
 * the second state is carried by the copy device of a2 into b2 during phase 1;
 * both states are taken with the sign of the current that enters the channel at iout;
 * the sampling virtual grounds of the four memories give the offset a period apart
-tran 20n 492.1875u
-let s1 = i(vam)
-let held = v(xdut.xint2.va2)
-let far = v(xdut.xint2.oab)
-let va1 = v(xdut.sum)
-let vb1 = v(xdut.xint1.nb1)
-let va2 = v(xdut.fwd)
-let vb2 = v(xdut.xint2.nb2)
-linearize s1 held far va1 vb1 va2 vb2
-set wr_singlescale
-set wr_vecnames
-wrdata plus.txt s1 held far va1 vb1 va2 vb2
-alterparam sign=-1
-reset
 tran 20n 492.1875u
 meas tran gate_mean avg v(xdut.vg) from=100u to=492u
 meas tran ground_mean avg v(vx) from=100u to=492u
@@ -60,13 +47,24 @@ let vb1 = v(xdut.xint1.nb1)
 let va2 = v(xdut.fwd)
 let vb2 = v(xdut.xint2.nb2)
 linearize s1 held far va1 vb1 va2 vb2
-wrdata minus.txt s1 held far va1 vb1 va2 vb2
-
-* replica sweep, its current taken with the sign of the current that enters the channel at iout
+set wr_singlescale
+set wr_vecnames
+wrdata plus.txt s1 held far va1 vb1 va2 vb2
+alterparam sign=-1
+reset
 alter vrg dc = $gate
 alter vrs dc = $ground
-dc vrd 0 0.5 1m
-let drain = v(rd) - $ground
+tran 20n 492.1875u
+let drain = v(rd) - v(rs)
 let current = i(vrd)
+let s1 = i(vam)
+let held = v(xdut.xint2.va2)
+let far = v(xdut.xint2.oab)
+let va1 = v(xdut.sum)
+let vb1 = v(xdut.xint1.nb1)
+let va2 = v(xdut.fwd)
+let vb2 = v(xdut.xint2.nb2)
+linearize s1 held far va1 vb1 va2 vb2 drain current
+wrdata minus.txt s1 held far va1 vb1 va2 vb2
 wrdata replica.txt drain current
 .endc
