@@ -7,9 +7,10 @@ Q = 2, set by a 5-bit code. Signals are currents of up to 5 uA peak, in and out,
 at unity pass-band gain. The channel is transistor-level IP: hand-written SPICE
 blocks, an xschem top, ngspice testbenches and Tcl measurements.
 
-The whole channel runs on transistors at the three corners of the specification,
-and its core, integrator 2, is drawn and extracted. The real-number model, the
-calibration logic and several rows are not done yet; everything that is missed or
+The whole channel runs on transistors at the three corners of the specification.
+Its core, integrator 2, is drawn, clean in DRC and LVS, and judged extracted on its
+own; the channel benches still simulate the core's schematic. The real-number model,
+the calibration logic and several rows are not done yet; everything that is missed or
 not built is listed in `signoff/pending`.
 
 ## How it works
