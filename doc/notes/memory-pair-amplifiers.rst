@@ -19,9 +19,12 @@ both hold through the same follower. B stores -I + gms·h and gives back
 A-to-B and the B-to-A transfer with opposite signs and cancels every period. The
 hold node sees only the follower's gate, which is never recharged while it holds.
 
-The core alone (bench ``transfer``, schematic) now gives an offset a period of
--0.47 nA at tt, -0.45 nA at ff_hot and +1.56 nA at ss_cold, with 1.2 uV, 17.9 uV and
-4.5 uV between the sampling virtual grounds. Each single transfer still carries about
+The core alone (bench ``transfer``, schematic, ``signoff sim signoff/biquad.toml transfer``)
+gave an offset a period of -0.47 nA at tt, -0.45 nA at ff_hot and +1.56 nA at ss_cold, with
+1.2 uV, 17.9 uV and 4.5 uV between the sampling virtual grounds, before the later changes to
+the sinks and the ladder units; the final schematic core gives -0.55 nA at tt. Under
+mismatch (10 samples at tt) the offset a period spreads from -51.8 nA to +3.9 nA, because
+the devices that the pair does not share are not cancelled. Each single transfer still carries about
 16 nA of offset, which cancels in the pair. The cross transfers between the integrators
 (the ladders) keep their offsets, which are scaled by the coefficient and give an output
 offset independent of the code, which the trim at iout can remove.
