@@ -17,8 +17,14 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
+* gear at steps of at most 50 ns, because the trapezoidal rule rings in i(vin) through the source
+* capacitor and the input is read from one sample a period; chgtol is relaxed for the small nodes
+* that switch at the clock edges
+.options method=gear chgtol=1e-13
+
 .control
-tran 20n 1.125m
+save i(vam) i(vin)
+tran 20n 1.125m 0 50n
 let iout = -i(vam)
 let iin = i(vin)
 linearize iout iin

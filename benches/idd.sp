@@ -13,9 +13,11 @@ vcc comp_clk 0 0
 xrs iin vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* taken from a transient, since a failed operating point would pass silently
+* taken from a transient, since a failed operating point would pass silently; the trapezoidal
+* rule is kept, because only with it is the average of i(vdd) the charge drawn
 .control
-tran 20n 117.1875u
+save i(vdd)
+tran 20n 117.1875u 0 50n
 meas tran supply avg i(vdd) from=39.0625u to=117.1875u
 let idd_ua = -1e6 * supply
 print idd_ua

@@ -24,8 +24,13 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
+* gear at steps of at most 50 ns, because with the trapezoidal rule the fitted pole moves with
+* the step; chgtol is relaxed for the small nodes that switch at the clock edges
+.options method=gear chgtol=1e-13
+
 .control
-tran 20n 742.1875u
+save i(vam)
+tran 20n 742.1875u 0 50n
 let iout = -i(vam)
 linearize iout
 set wr_singlescale
@@ -33,7 +38,8 @@ set wr_vecnames
 wrdata plus.txt iout
 alterparam sign=-1
 reset
-tran 20n 742.1875u
+save i(vam)
+tran 20n 742.1875u 0 50n
 let iout = -i(vam)
 linearize iout
 wrdata minus.txt iout

@@ -15,7 +15,9 @@ xrs iin vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
-tran 20n 1.125m
+save i(vam)
+* steps of at most 50 ns, which are enough between the clock edges
+tran 20n 1.125m 0 50n
 let iout = -i(vam)
 linearize iout
 set wr_singlescale

@@ -15,8 +15,13 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
+* the harmonics are a few nA, and 50 ns steps or the trapezoidal rule move them by tenths of
+* a dB, so this bench takes gear and steps of at most 30 ns
+.options method=gear chgtol=1e-13
+
 .control
-tran 20n 1.125m
+save i(vam)
+tran 20n 1.125m 0 30n
 let iout = -i(vam)
 linearize iout
 set wr_singlescale

@@ -1,0 +1,67 @@
+Step control of the long transient benches
+==========================================
+
+In every channel bench the time step is set by the clock. With ``tran 20n ...`` and no
+largest step given, ngspice never steps further than 20 ns, and a period of 3.90625 us
+took about 320 steps. At a largest step of 200 ns a period still took about 200 steps,
+and about 80 % of them fell within 200 ns after one of the clock events, where the kit
+buffers switch and the memories settle (12-period runs of the bandpass deck at tt,
+schematic of commit 4ef0352). Between the edges the memories have settled, and 30 to
+50 ns steps are enough there. Raising ``chgtol`` from 1e-14 to 1e-13 relaxes the
+truncation limit on the small nodes that switch at the edges, which removed about a
+third of the steps in the same runs.
+
+The integration method matters as much as the step. The trapezoidal rule rings from
+step to step in the current through a stiff branch. In the bandpass bench ``i(vin)``
+rings through the source capacitor by up to a few percent of the tone, and the gain is
+read from one input sample a period. Gear does not ring. The idd bench keeps the
+trapezoidal rule, because ``meas avg`` integrates ``i(vdd)`` by that rule and gives the
+charge drawn only when the transient is integrated the same way. With gear it read the
+supply current 2 % high (idd at tt, schematic of commit 4ef0352).
+
+=============  ==================  ============  ==============
+Bench          Method              Largest step  Saved vectors
+=============  ==================  ============  ==============
+bandpass       gear, chgtol=1e-13  50 ns         i(vam), i(vin)
+thd            gear, chgtol=1e-13  30 ns         i(vam)
+psr            trapezoidal         50 ns         i(vam)
+impulse_c11    gear, chgtol=1e-13  50 ns         i(vam)
+idd            trapezoidal         50 ns         i(vdd)
+=============  ==================  ============  ==============
+
+Saving only the vectors that a measurement reads cuts the memory of a 288-period run
+from about 2.2 GB to about 0.4 GB and leaves the samples unchanged (bandpass and idd at
+tt, schematic of commit 4ef0352). The run lengths are unchanged. The coefficient and
+impulse benches need their 60 periods at code 31, because after 20 periods the start-up
+ringing was still several uA when the step came, and the second state ran into its
+limit near -13.4 uA (coef_c31 at tt, schematic of commit 4ef0352).
+
+The figures below come from the schematic of commit 2c5f43b at tt. Each bench was run
+before and after the change with ``signoff sim signoff/biquad.toml BENCH --corner tt
+--schematic``, the two runs side by side on a shared machine, so both times carry the
+load of other runs.
+
+=============  ==========================  ==============  ===========  ===========
+Bench          Figures before              Figures after   Time before  Time after
+=============  ==========================  ==============  ===========  ===========
+bandpass       gain_db 0.562,              0.595,          589 s        376 s
+               quarter_db -18.404          -18.386
+thd            thd_db -44.528              -44.444         581 s        403 s
+psr            ripple_dbfs -70.87          -72.21          557 s        378 s
+impulse_c11    f0_err_pct 2.978, q 2.254   3.055, 2.372    704 s        408 s
+idd            idd_ua 147.93               147.93          73 s         43 s
+=============  ==========================  ==============  ===========  ===========
+
+Two figures move more than the others, and in both the old setting is the less
+accurate one. The q of impulse_c11 is 2.362 with gear at 20 ns and at 30 ns, so the
+trapezoidal 2.254 carried the error. The output ripple of the psr bench, about 1.4 nA, is
+not resolved by the simulator. The trapezoidal rule gave -70.87, -69.52 and -75.71 dBFS
+at 20, 19 and 30 ns, and gear at 30 ns gave -63.87 dBFS (same schematic and corner).
+Each of these meets the row by more than 20 dB.
+
+The coefficient benches keep the trapezoidal rule at 20 ns. On the first-cut channel
+and its bench (coef_c31 at tt, schematic of commit 4ef0352) int2_err_pct read 25.8 % at
+20 ns, 34.8 % at 10 ns and 25.2 % at 5 ns with the trapezoidal rule, and 24.6 % and
+24.5 % with gear at 20 and 10 ns. The trapezoidal figures scatter by up to nine points,
+while gear agrees with itself within 0.1 point, so the coefficient benches need a
+converged setting before they are made cheaper.
