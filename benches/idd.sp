@@ -15,6 +15,8 @@ xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * taken from a transient, since a failed operating point would pass silently; the trapezoidal
 * rule is kept, because only with it is the average of i(vdd) the charge drawn
+.options chgtol=1e-13 trtol=40
+
 .control
 save i(vdd)
 tran 20n 117.1875u 0 50n

@@ -14,6 +14,10 @@ vcc comp_clk 0 0
 xrs iin vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* the ripple is far below the row and scatters by several dB with the step, so the truncation
+* limit is relaxed
+.options chgtol=1e-13 trtol=40
+
 .control
 save i(vam)
 * steps of at most 50 ns, which are enough between the clock edges

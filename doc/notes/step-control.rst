@@ -19,15 +19,15 @@ trapezoidal rule, because ``meas avg`` integrates ``i(vdd)`` by that rule and gi
 charge drawn only when the transient is integrated the same way. With gear it read the
 supply current 2 % high (idd at tt, schematic of commit 4ef0352).
 
-=============  ==================  ============  ==============
-Bench          Method              Largest step  Saved vectors
-=============  ==================  ============  ==============
-bandpass       gear, chgtol=1e-13  50 ns         i(vam), i(vin)
-thd            gear, chgtol=1e-13  30 ns         i(vam)
-psr            trapezoidal         50 ns         i(vam)
-impulse_c11    gear, chgtol=1e-13  50 ns         i(vam)
-idd            trapezoidal         50 ns         i(vdd)
-=============  ==================  ============  ==============
+=============  ==================================  ============  ==============
+Bench          Method                              Largest step  Saved vectors
+=============  ==================================  ============  ==============
+bandpass       gear, chgtol=1e-13                  50 ns         i(vam), i(vin)
+thd            gear, chgtol=1e-13                  30 ns         i(vam)
+psr            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vam)
+impulse_c11    gear, chgtol=1e-13                  50 ns         i(vam)
+idd            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vdd)
+=============  ==================================  ============  ==============
 
 Saving only the vectors that a measurement reads cuts the memory of a 288-period run
 from about 2.2 GB to about 0.4 GB and leaves the samples unchanged (bandpass and idd at
@@ -65,3 +65,50 @@ and its bench (coef_c31 at tt, schematic of commit 4ef0352) int2_err_pct read 25
 24.5 % with gear at 20 and 10 ns. The trapezoidal figures scatter by up to nine points,
 while gear agrees with itself within 0.1 point, so the coefficient benches need a
 converged setting before they are made cheaper.
+
+Truncation tolerance
+--------------------
+
+``trtol`` scales the limit on the local truncation error (ngspice default 7). In 16-period
+runs of the bandpass deck at tt (schematic of commit 9625547, gear, 50 ns) it took the
+Newton iterations of the transient from 11640 at the default to 9560 at 20 and 8841 at 40,
+and the rejected steps from 254 to 87 and 36. The benches that read a gain or a pole do not
+take it, because the figures move with it at tt by more than the scatter of the step:
+
+====================  =======================  ===============  ===============
+Bench and corner      Figures                  Deck of 9625547  With trtol=20
+====================  =======================  ===============  ===============
+bandpass, tt          gain_db, quarter_db      0.595, -18.386   0.547, -18.375
+bandpass, ss_cold     gain_db, quarter_db      -1.359, -17.480  -1.358, -17.481
+thd, tt               thd_db                   -44.444          -44.581
+thd, ss_cold          thd_db                   -24.806          -24.828
+impulse_c11, tt       f0_err_pct, q            3.055, 2.372     1.223, 2.226
+impulse_c11, ss_cold  f0_err_pct, q            1.494, 1.575     1.482, 1.576
+====================  =======================  ===============  ===============
+
+For comparison, the bandpass deck of commit 9625547 with a largest step of 40 ns read
+0.584 and -18.385 dB at tt, and the impulse deck with ``trtol=10`` read 3.053 % and a q of
+2.392 at tt. The psr and idd benches take ``chgtol=1e-13`` and ``trtol=40``. Their figures
+stay within the scatter of the step given above:
+
+=============  ===========  ===============  ===========  ===========  ===========
+Bench          Corner       Deck of 9625547  trtol=40     Time before  Time after
+=============  ===========  ===============  ===========  ===========  ===========
+psr            tt           -72.21 dBFS      -70.95 dBFS  477 s        347 s
+psr            ss_cold      -57.39 dBFS      -61.25 dBFS  353 s        250 s
+idd            tt           147.93 uA        147.92 uA    49 s         31 s
+idd            ss_cold      118.95 uA        118.94 uA    42 s         28 s
+=============  ===========  ===============  ===========  ===========  ===========
+
+These are runs of ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` on the core's
+schematic. The machine was shared, so the times carry the load of other runs. The time
+points are a steadier measure: psr went from 58733 to 44359 at tt and from 55666 to 45276
+at ss_cold, and idd from 6533 to 4626 at tt.
+
+Two settings broke the channel and must not be used. With a largest step of 100 ns the
+bandpass output locked near 4.6 uA from the first periods and read -35.9 dB, and the psr
+output offset tripled to about -45 nA (tt, gear with ``trtol=40`` and trapezoidal with
+``trtol=40``). Clock phases made in behavioral sources with smooth edges, still through the
+kit buffers, lost their breakpoints and broke the bandpass output in the same way. Input
+ramps of 10 ns in place of 1 ns, at the same midpoints, rejected more steps and cost 28 %
+more iterations (16-period runs, bandpass at tt).
