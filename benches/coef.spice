@@ -1,19 +1,19 @@
 * integrator coefficient step, shared by the three code benches
-* 60 periods at code 31 with the loop closed let the start-up state decay, then the loop is
-* opened, the code set and the input stepped, once up and once down, so that offsets cancel
-.param tsw={60*tp-10n} sign=1
+* 19 periods at code 31 with the loop closed, then the loop is opened and the code set, and a
+* period later the input is stepped, once up and once down, so that offsets cancel
+.param tsw={20*tp-10n} tcode={19*tp-10n} sign=1
 
 vdd vdd 0 {vdd}
 xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 lo lo lo lo hi lo comp_clk comp_out tst channel
 vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0
-vt tst 0 pwl(0 0 {tsw} 0 {tsw+1n} {vdd})
-vc0 code0 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*bit0})
-vc1 code1 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*bit1})
-vc2 code2 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*bit2})
-vc3 code3 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*bit3})
-vc4 code4 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*bit4})
+vt tst 0 pwl(0 0 {tcode} 0 {tcode+1n} {vdd})
+vc0 code0 0 pwl(0 {vdd} {tcode} {vdd} {tcode+1n} {vdd*bit0})
+vc1 code1 0 pwl(0 {vdd} {tcode} {vdd} {tcode+1n} {vdd*bit1})
+vc2 code2 0 pwl(0 {vdd} {tcode} {vdd} {tcode+1n} {vdd*bit2})
+vc3 code3 0 pwl(0 {vdd} {tcode} {vdd} {tcode+1n} {vdd*bit3})
+vc4 code4 0 pwl(0 {vdd} {tcode} {vdd} {tcode+1n} {vdd*bit4})
 
 * input step with 1 Mohm and 1 pF to vx of source impedance
 iin 0 src pwl(0 0 {tsw} 0 {tsw+1n} {sign*step})
@@ -21,22 +21,32 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
+* the hold capacitors start at the zero state, near vx, so that the start-up does not ring
+* and 19 closed periods are enough
+* the code drive kicks every memory when the code changes, so the step waits a period for it
+.ic v(xdut.xint1.ha1)=0.168 v(xdut.xint1.hb1)=0.168 v(xdut.xint2.ha2)=0.168 v(xdut.xint2.hb2)=0.168
+
 * replica of the copy device of a2, apart from the channel: in the second run its drain is
 * ramped slowly with its source and gate at the mean vx and vg of the first run, and the second
 * state is read from the copy's own terminal voltages through that ramp, because the devices
 * of an extracted core have no names
 vrg rg 0 1.2
 vrs rs 0 0.17
-vrd rd 0 pwl(0 0 492.1875u 0.5)
+vrd rd 0 pwl(0 0 335.9375u 0.5)
 xreplica rd rg rs 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+
+* gear at steps of at most 30 ns, because the trapezoidal rule rings in the copy currents
+* and its figures moved with the step
+.options method=gear chgtol=1e-13
 
 .control
 * the second state is carried by the copy device of a2 into b2 during phase 1;
 * both states are taken with the sign of the current that enters the channel at iout;
 * the sampling virtual grounds of the four memories give the offset a period apart
-tran 20n 492.1875u
-meas tran gate_mean avg v(xdut.vg) from=100u to=492u
-meas tran ground_mean avg v(vx) from=100u to=492u
+save i(vam) v(xdut.vg) v(vx) v(xdut.xint2.va2) v(xdut.xint2.oab) v(xdut.sum) v(xdut.xint1.nb1) v(xdut.fwd) v(xdut.xint2.nb2)
+tran 20n 335.9375u 0 30n
+meas tran gate_mean avg v(xdut.vg) from=97.65625u to=335.9u
+meas tran ground_mean avg v(vx) from=97.65625u to=335.9u
 set gate = "$&gate_mean"
 set ground = "$&ground_mean"
 let s1 = i(vam)
@@ -54,7 +64,8 @@ alterparam sign=-1
 reset
 alter vrg dc = $gate
 alter vrs dc = $ground
-tran 20n 492.1875u
+save i(vam) v(xdut.xint2.va2) v(xdut.xint2.oab) v(xdut.sum) v(xdut.xint1.nb1) v(xdut.fwd) v(xdut.xint2.nb2) v(rd) v(rs) i(vrd)
+tran 20n 335.9375u 0 30n
 let drain = v(rd) - v(rs)
 let current = i(vrd)
 let s1 = i(vam)

@@ -4,7 +4,7 @@
 .include ../cells/integrator.spice
 .include clocks.spice
 .include load.spice
-.param tkick={60*tp} sign=1
+.param tkick={20*tp} sign=1
 
 vdd vdd 0 {vdd}
 xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 lo lo lo lo hi lo comp_clk comp_out lo channel
@@ -12,8 +12,8 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0
 
-* code 31 for 60 periods lets the start-up state decay, then code 11 and one period of 5 uA,
-* once up and once down, so that the offset and the start-up residue cancel
+* code 31 for 20 periods, then code 11 and one period of 5 uA, once up and once down, so that
+* the offset and the start-up residue cancel
 vc0 code0 0 {vdd}
 vc1 code1 0 {vdd}
 vc2 code2 0 pwl(0 {vdd} {tkick-10n} {vdd} {tkick-9n} 0)
@@ -24,13 +24,16 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
+* the hold capacitors start near vx, at the zero state, so that the start-up does not ring
+.ic v(xdut.xint1.ha1)=0.168 v(xdut.xint1.hb1)=0.168 v(xdut.xint2.ha2)=0.168 v(xdut.xint2.hb2)=0.168
+
 * gear at steps of at most 50 ns, because with the trapezoidal rule the fitted pole moves with
 * the step; chgtol is relaxed for the small nodes that switch at the clock edges
 .options method=gear chgtol=1e-13
 
 .control
 save i(vam)
-tran 20n 742.1875u 0 50n
+tran 20n 585.9375u 0 50n
 let iout = -i(vam)
 linearize iout
 set wr_singlescale
@@ -39,7 +42,7 @@ wrdata plus.txt iout
 alterparam sign=-1
 reset
 save i(vam)
-tran 20n 742.1875u 0 50n
+tran 20n 585.9375u 0 50n
 let iout = -i(vam)
 linearize iout
 wrdata minus.txt iout

@@ -59,8 +59,13 @@ xc4 vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xc5 vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vx divider, about 1 uA
-xma vdd vg vx vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb vx vg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Its gates see vg through a 1 Mohm, 20 pF low-pass. The memory and ladder gates kick vg
+* by several mV each phase, in proportion to the states, and vx must not follow, because
+* a phase-to-phase step in vx is a gain error in every transfer that samples against it.
+xrl vg vgf vss sky130_fd_pr__res_high_po w=0.35 l=1085
+xcl vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=10
+xma vdd vgf vx vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb vx vgf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up
 * mpull is gated by vg and turns off once the rail is up, leaving no static current
