@@ -50,11 +50,11 @@ vx divider on its own replica of the vg rail   -0.76 %          9 uV
 
 The channel as drawn took 1.80 % a period, and the increments rose from 75 nA to 128 nA
 while the input gave 55 nA. With the rail ideal or vx shielded from its ripple, the
-increments stayed within 55 nA +5 % -10 % and the gap within tens of microvolts. The
+increments stayed between 52 and 59 nA and the gap within tens of microvolts. The
 bias now gates its vx divider through 1 Mohm and 20 pF (``cells/bias.spice``), and the
-rail itself is unchanged. The remaining ripple on the gates enters the A-to-B and the
-B-to-A transfer of an integrator with opposite signs and cancels around the pair, which
-the ideal-rail run confirms. The low-pass slows vx at power-up with a time constant of
+rail itself is unchanged. The ripple left on the gates enters the A-to-B and the B-to-A
+transfer of an integrator with opposite signs and cancels around the pair, as the run
+with the shielded divider and the rail as drawn shows. The low-pass slows vx at power-up with a time constant of
 20 us. The replica rail would avoid that at a cost of 2 uA.
 
 The same mechanism gave the integrated offset at code 0. The part of the gap that does
@@ -74,14 +74,14 @@ coef_c31, shielded vx divider              int1_err_pct   int2_err_pct   User ti
 =========================================  =============  =============  =========
 gear 30 ns, 60 closed periods, no .ic      +4.21          +4.79          277 s
 gear 30 ns, 20 closed periods, .ic         -1.16          +3.55          194 s
-gear 20 ns, 20 closed periods, .ic         G20_INT1       G20_INT2       G20_TIME
+gear 20 ns, 20 closed periods, .ic         -1.15          +3.34          233 s
 gear 10 ns, 20 closed periods, .ic         -1.16          +3.23          339 s
 =========================================  =============  =============  =========
 
 The two starts give the same step. Half the difference of the runs reached 0.571 uA
 and 0.581 uA after 64 periods, and its increments fell alike from -1.4 % and -1.2 % of
 the design increment to -33 % and -29 %. They differ in the common part. After 60 closed
-periods the first state still held -0.32 uA of start-up residue, which decayed during the
+periods the first state still held -0.32 uA of start-up residue, which moved during the
 opened periods and which the fit took partly as coefficient. With the hold capacitors
 started at the zero state the residue is below 0.01 uA.
 
@@ -97,16 +97,29 @@ Bench      Corner    int1_err_pct   int2_err_pct   int1_leak_pct  int2_leak_pct 
 coef_c0    tt        +10.97         +8.39          +1.02          +0.86          194 s
 coef_c15   tt        +0.14          +0.59          +0.61          +0.47          201 s
 coef_c31   tt        -1.16          +3.55          +0.56          +0.66          194 s
-CORNER_ROWS
+coef_c31   ss_cold   +2.70          -4.63          +2.50          +0.64          184 s
 =========  ========  =============  =============  =============  =============  =========
 
-Both integrators now leak about 0.5 % a period with the loop opened, against 0.07 % for
+The corner runs at ff_hot and the rows at ss_cold other than coef_c31 were not run on
+the shielded divider. At ss_cold integrator 1 leaks 2.5 % a period and settles short
+(settle_pct 48.5).
+
+Both integrators now leak about 0.5 % a period at tt with the loop opened, against 0.07 % for
 the core alone in the transfer bench. Half the difference of the runs loses the same
 share of its increment at codes 0 and 31, so the leak does not depend on the code. At
 code 0 the first period after the step also carries a common jump of 88 nA and an
 increment 17 % short, when the code drive switches every ladder. The fit of coefficient,
-offset and leak takes both partly as coefficient, which gives the +11 % and +8 %. Neither
-is analysed yet.
+offset and leak takes both partly as coefficient, which gives the +11 % and +8 %. The
+increments after the first period were 11.46 nA falling to 10.78 nA against 11.36 nA of
+design.
+
+The benches now open the loop and set the code one period before the step, so that the
+kick of the code drive falls before the first fitted sample. coef_c0 at tt then gave
+int1_err_pct -1.29, int2_err_pct -14.30, int1_leak_pct +0.58, int2_leak_pct -0.17,
+int1_offset_na 0.91, int2_offset_na 1.74 and settle_pct 21.6, in 186 s. With the same timing coef_c15 gave
+-0.72 and +0.57 (190 s) and coef_c31 gave -1.36 and +3.86 (186 s), both at tt. The
+second integrator at code 0 and at code 31 is not analysed yet. The leak of the opened integrators is
+not analysed yet.
 
 The closed-loop benches (bandpass, thd, impulse_c11, psr) read through the same rail and
 must be run again on the shielded divider.

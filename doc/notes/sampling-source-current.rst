@@ -27,3 +27,39 @@ The figures are single runs of ``signoff sim signoff/biquad.toml BENCH --corner 
 on the schematic of commit 4e2e8bf with the change named. The supply current is now
 above its row. The four memory amplifiers each keep their own bias branches (about 6 uA
 each), and sharing them is the lever left for it.
+
+Other attempts
+--------------
+
+A second cause was found in the same work. While a memory holds, nothing drives its
+sampling node, so the drain of its memory device floats up to the held source voltage,
+50 to 60 mV from vx at the peaks of the tone. When the memory samples again the amplifier
+sees that step at once, slews, and drags the just-connected hold capacitor 30 to 85 mV
+away. The folded-cascode sinks of both amplifiers also sat only 12 to 16 mV above their
+saturation voltage, which lowered the first-stage gain (100-period run of the thd deck at
+tt with saved device parameters, schematic of commit 9625547).
+
+The attempts below were run on the schematic of commit 9625547 with 12 uA sources, as a
+224-period copy of the thd deck with the THD taken over the last 64 samples (this copy
+gave -44.5 dB at tt, as the bench did), except the last row, which is the bench itself.
+
+=================================================================  ========  ========
+Change (ideal clock sources where noted)                           tt        ss_cold
+=================================================================  ========  ========
+track switch closed 150 ns after the amplifier, ideal              -44.2 dB
+cascode gate diode 0.5/6 in place of 0.5/4                         -46.4 dB  -25.0 dB
+source w=18 in every amplifier                                               -33.8 dB
+source w=18 in the first integrator only                                     -33.9 dB
+source w=24 in the first integrator only                                     -40.6 dB
+one select edge for both amplifiers, no floating gap, ideal       unstable  -25.3 dB
+input switch closed 40 ns after the output switch, ideal           -47.6 dB  -25.3 dB
+input switch in series with a switch on the phase delayed by one   -46.2 dB  -24.9 dB
+gate, and the cascode gate diode at 0.5/6 (bench)
+=================================================================  ========  ========
+
+The delayed input switch with the longer cascode gate diode also narrowed the offset a
+period of the memory pair over 10 mismatch samples from -51.8 to +3.9 nA to -12.5 to
++4.2 nA, and the leak from -1.83 to +6.70 % to -2.61 to +3.29 % (bench transfer,
+schematic). It adds two delay cells and two switches to each integrator, and so to the
+drawn core, and is not in the design yet. The source of the sampling amplifier is the
+change that moved ss_cold, and it is the one taken.

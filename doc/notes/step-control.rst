@@ -27,14 +27,17 @@ thd            gear, chgtol=1e-13                  30 ns         i(vam)
 psr            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vam)
 impulse_c11    gear, chgtol=1e-13                  50 ns         i(vam)
 idd            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vdd)
+coef_c*        gear, chgtol=1e-13  30 ns         the fitted vectors
 =============  ==================================  ============  ==============
 
 Saving only the vectors that a measurement reads cuts the memory of a 288-period run
 from about 2.2 GB to about 0.4 GB and leaves the samples unchanged (bandpass and idd at
-tt, schematic of commit 4ef0352). The run lengths are unchanged. The coefficient and
-impulse benches need their 60 periods at code 31, because after 20 periods the start-up
-ringing was still several uA when the step came, and the second state ran into its
-limit near -13.4 uA (coef_c31 at tt, schematic of commit 4ef0352).
+tt, schematic of commit 4ef0352). The coefficient and impulse benches first needed 60
+periods at code 31, because after 20 periods the start-up ringing was still several uA
+when the step came, and the second state ran into its limit near -13.4 uA (coef_c31 at
+tt, schematic of commit 4ef0352). They now start their hold capacitors at the zero state
+(``.ic`` near vx), so the start-up does not ring, and 20 periods are enough (see the
+note on the coefficient rows).
 
 The figures below come from the schematic of commit 2c5f43b at tt. Each bench was run
 before and after the change with ``signoff sim signoff/biquad.toml BENCH --corner tt
@@ -59,7 +62,8 @@ not resolved by the simulator. The trapezoidal rule gave -70.87, -69.52 and -75.
 at 20, 19 and 30 ns, and gear at 30 ns gave -63.87 dBFS (same schematic and corner).
 Each of these meets the row by more than 20 dB.
 
-The coefficient benches keep the trapezoidal rule at 20 ns. On the first-cut channel
+The coefficient benches first kept the trapezoidal rule at 20 ns, and their change to gear
+is described with the coefficient rows. On the first-cut channel
 and its bench (coef_c31 at tt, schematic of commit 4ef0352) int2_err_pct read 25.8 % at
 20 ns, 34.8 % at 10 ns and 25.2 % at 5 ns with the trapezoidal rule, and 24.6 % and
 24.5 % with gear at 20 and 10 ns. The trapezoidal figures scatter by up to nine points,

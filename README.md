@@ -8,8 +8,8 @@ at unity pass-band gain. The channel is transistor-level IP: hand-written SPICE
 blocks, an xschem top, ngspice testbenches and Tcl measurements.
 
 The whole channel runs on transistors at the three corners of the specification.
-Its core, integrator 2, is drawn, clean in DRC and LVS, and judged extracted on its
-own; the channel benches still simulate the core's schematic. The real-number model,
+Its core, integrator 2, is drawn, clean in DRC and LVS, judged extracted on its own,
+and simulated extracted in every channel bench. The real-number model,
 the calibration logic and several rows are not done yet; everything that is missed or
 not built is listed in `signoff/pending`.
 
@@ -33,7 +33,9 @@ Every signal node is a virtual ground at Vx (about 0.17 V), so every switch
 works at a low, nearly constant voltage. A memory is a switched current mirror:
 an nMOS in triode with its gate on the rail vg carries the current that enters
 the memory's node, an amplifier holds that node at vx, and the voltage that the
-amplifier needs is taken on a 20 pF hold capacitor. While the memory holds, a
+amplifier needs is taken on a 20 pF hold capacitor. The current of a memory
+reverses sign with its state, so the sampling amplifier both sinks it and sources
+it (up to 24 uA). While the memory holds, a
 follower drives the same voltage from the capacitor, and copies of the input
 device deliver the negative of the stored current.
 
