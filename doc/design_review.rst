@@ -151,10 +151,11 @@ specification's SM integrator. The findings and what was done:
      - bench ``transfer`` in ``signoff/core.toml`` and ``signoff/biquad.toml``
    * - Settling of 0.05 % a transfer leaks 0.1 % a period (finding 13).
      - degrades the centre frequency at code 0
-     - The leak a period is printed. The schematic core leaks -0.005 % at tt, -0.21 % at
-       ss_cold and -0.06 % at ff_hot. The extracted core leaked 0.4 to 0.8 % until the
-       switched input of the hold amplifier was drawn short (52 fF to 6.7 fF of wiring);
-       it now leaks 0.066 % at tt, -0.25 % at ss_cold and 0.037 % at ff_hot.
+     - The leak a period is printed. The extracted core leaked 0.4 to 0.8 % until the
+       switched input of the hold amplifier was drawn short (52 fF to 6.7 fF of wiring),
+       and then 0.066 % at tt. With vx taken through a low-pass (finding below) it leaks
+       0.51 % at tt, 0.84 % at ss_cold and 0.27 % at ff_hot (extracted, commit e9ced15):
+       the earlier figure was a growth from the vg rail cancelling this leak. Not met.
      - bench ``transfer``, coefficient benches (``int*_leak_pct``)
    * - The noise and loop benches fixed vg at 1.2 V and vx at 0.169 V.
      - degrades every corner figure of those benches
@@ -164,3 +165,22 @@ specification's SM integrator. The findings and what was done:
      - blocks the slow-corner function rows
      - Class-A outputs in every amplifier. See the note on the class-A output.
      - bench ``loop`` at every corner, ``runs/crossings.txt``
+   * - The sampling amplifier sources the memory current when the state reverses it, and
+       its 12 uA class-A source clipped the 8 kHz tone at 70 % of full scale and held an
+       overloaded memory at the top of its range (the extracted core in the channel read
+       -36.3 dB at tt).
+     - blocks the THD and slow-corner gain rows and the extracted core in the channel
+     - The source of the sampling amplifier is 24 uA. THD went from -44.5 to -51.5 dB at
+       tt and from -24.7 to -36.0 dB at ss_cold, and the channel runs on the extracted
+       core at every corner. The supply current rose to 168.5 uA, above its row. See the
+       notes on the source current and on the extracted core in the channel.
+     - benches ``thd``, ``bandpass``, ``idd``
+   * - vx is made from a divider gated by vg, and vg is kicked by the memory and ladder
+       gates at every phase edge in proportion to the states, so vx differed between a
+       memory's sampling and its copy's delivery. With the loop opened the integrators grew
+       by up to 3.6 % a period and integrated up to 1300 nA a period at code 0.
+     - blocks the coefficient rows
+     - The vx divider is gated through 1 Mohm and 20 pF. Integrator 1 now meets its rows
+       at codes 15 and 31 at every corner; the rows of integrator 2 and integrator 1 at
+       code 0 at ss_cold stay open. See the note on the coefficient rows.
+     - benches ``coef_c0``, ``coef_c15``, ``coef_c31``

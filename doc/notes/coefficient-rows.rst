@@ -121,5 +121,28 @@ int1_offset_na 0.91, int2_offset_na 1.74 and settle_pct 21.6, in 186 s. With the
 second integrator at code 0 and at code 31 is not analysed yet. The leak of the opened integrators is
 not analysed yet.
 
-The closed-loop benches (bandpass, thd, impulse_c11, psr) read through the same rail and
-must be run again on the shielded divider.
+Corner run
+----------
+
+The figures below come from the corner run of commit e9ced15 (``signoff run
+signoff/biquad.toml``), with the drawn core extracted in the channel, the shielded
+divider and the 24 uA source of the sampling amplifier:
+
+=========  ========  =============  =============  =============  =============
+Bench      Corner    int1_err_pct   int2_err_pct   int1_leak_pct  int2_leak_pct
+=========  ========  =============  =============  =============  =============
+coef_c0    tt        -1.08          -6.72          +0.49          +0.03
+coef_c0    ss_cold   -4.69          -4.44          +1.41          +0.13
+coef_c0    ff_hot    -1.42          -20.65         +0.19          -0.86
+coef_c15   tt        -0.60          +4.36          +0.50          +0.49
+coef_c15   ss_cold   -0.26          +2.49          +1.54          +0.85
+coef_c15   ff_hot    -0.85          +7.41          +0.16          +0.22
+coef_c31   tt        -0.52          +4.21          +0.51          +0.49
+coef_c31   ss_cold   +0.10          +2.06          +1.68          +0.90
+coef_c31   ff_hot    -0.61          +7.58          +0.16          +0.21
+=========  ========  =============  =============  =============  =============
+
+Integrator 1 meets its rows at codes 15 and 31 at every corner. Integrator 2 reads 2 to
+8 % high above code 0, most at ff_hot, and not analysed yet. The leak of the opened
+integrators is largest at ss_cold, where it also lowers the pass-band gain of the closed
+channel to -1.94 dB.

@@ -99,33 +99,38 @@ leg of ten units, which sets the input coefficient a = 0.468.
 
 Channel figures come from one `signoff run signoff/biquad.toml` over the three corners
 of the specification, tt (1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and ff_hot
-(1.8 V, 70 C, passives low), with the core's schematic in the channel (schematic). Core
-figures come from `signoff run signoff/core.toml` on the drawn core (extracted). The
-dynamic range is an estimate from .noise with sampled kT/C folding. Items marked missed
-or not built stand in `signoff/pending`.
+(1.8 V, 70 C, passives low), at commit e9ced15, with the drawn core extracted in every
+channel bench and the other blocks from their schematics. Core figures come from
+`signoff run signoff/core.toml` on the drawn core alone (extracted). The dynamic range
+is an estimate from .noise with sampled kT/C folding. Items marked missed or not built
+stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Pass-band gain at 8 kHz, code 31 (bench bandpass) | -1 to +1 dB | +0.56 dB | -1.43 dB at ss_cold | met at tt, missed at ss_cold |
-| Gain at 2 kHz, code 31 (bench bandpass) | -20 to -15 dB | -18.40 dB | -18.96 dB at ff_hot | met |
-| THD, 8 kHz at 70 % of full scale (bench thd) | at most -46 dB | -44.5 dB | -24.7 dB at ss_cold | missed |
-| Supply ripple at the output (bench psr) | at most -40 dBFS | -70.9 dBFS | -57.1 dBFS at ss_cold | met |
-| Supply current (bench idd) | at most 160 uA at tt | 147.9 uA | | met |
-| Phase margin, every amplifier loop (bench loop) | at least 60 deg | 67.5 deg | 63.3 deg at ff_hot | met |
-| Gain margin, every amplifier loop (bench loop) | at least 10 dB | 11.7 dB | 11.7 dB at tt | met |
+| Pass-band gain at 8 kHz, code 31 (bench bandpass) | -1 to +1 dB | -0.74 dB | -1.94 dB at ss_cold | missed at ss_cold |
+| Gain at 2 kHz, code 31 (bench bandpass) | -20 to -15 dB | -18.51 dB | -19.08 dB at ff_hot | met |
+| THD, 8 kHz at 70 % of full scale (bench thd) | at most -46 dB | -51.5 dB | -36.0 dB at ss_cold | missed at ss_cold |
+| Supply ripple at the output (bench psr) | at most -40 dBFS | -66.6 dBFS | -57.4 dBFS at ss_cold | met |
+| Supply current (bench idd) | at most 160 uA at tt | 168.5 uA | | missed |
+| Phase margin, every amplifier loop (bench loop) | at least 60 deg | | 75.3 deg | met |
+| Gain margin, every amplifier loop (bench loop) | at least 10 dB | | 11.7 dB | met |
 | Reference start-up (bench startup) | at most 100 us | 5.95 us | 6.95 us at ss_cold | met |
-| Integrator coefficients at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -33 % to +1150 % | far off | missed |
-| Dynamic range, estimate (bench noise) | at least 60 dB | 39.7 dB | 38.3 dB at ss_cold | missed |
-| Centre frequency at code 11, pole-pair fit (bench impulse_c11, project row) | within 5 % | +2.98 % | +6.63 % at ff_hot | met at tt and ss_cold |
-| Divider ratio at codes 0, 11, 15, 31 (bench ladder, project rows) | within 1 % | -0.19 % worst | -0.26 % at ss_cold | met |
-| Divider ratio under mismatch, codes 0 and 31, 20 samples (bench ladder) | within 2 % | -0.73 % worst | | met |
-| Comparator offset, 20 samples (bench comparator_offset) | within 10 mV | -3.9 mV worst | | met |
-| Trim DAC steps, 20 samples (bench dac_steps) | 25 to 75 nA | 44.4 to 60.2 nA | | met |
-| Memory pair offset and leak a period, 10 samples (bench transfer, schematic core) | 0.6 nA, 0.02 % | -51.8 nA, +6.7 % worst | | missed |
-| Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.066 % | -0.246 % at ss_cold | missed |
-| Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.47 nA | +3.28 nA at ff_hot | missed at ss_cold and ff_hot |
+| Integrator 1 coefficient at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -1.08 % to -0.52 % | -4.69 % at ss_cold, code 0 | met at codes 15 and 31, missed at code 0 at ss_cold |
+| Integrator 2 coefficient at codes 0, 15, 31 (same benches) | within 3 % | -6.7 % to +4.4 % | -20.7 % at ff_hot, code 0 | missed |
+| Dynamic range, estimate (bench noise) | at least 60 dB | 39.4 dB | 38.0 dB at ss_cold | missed |
+| Centre frequency at code 11, pole-pair fit (bench impulse_c11, project row) | within 5 % | +3.62 % | +6.59 % at ff_hot | met at tt and ss_cold |
+| Divider ratio at codes 0, 11, 15, 31 (bench ladder, project rows) | within 1 % | -0.19 % worst | -0.27 % at ss_cold | met |
+| Divider ratio under mismatch, codes 0 and 31, 20 samples (bench ladder) | within 2 % | -0.58 % worst | | met |
+| Comparator offset, 20 samples (bench comparator_offset) | within 10 mV | +6.5 mV worst | | met |
+| Trim DAC steps, 20 samples (bench dac_steps) | 25 to 75 nA | 45.8 to 56.6 nA | | met |
+| Memory pair offset and leak a period, 10 samples (bench transfer, extracted core) | 0.6 nA, 0.02 % | -22.0 nA, +4.99 % worst | | missed |
+| Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.51 % | +0.84 % at ss_cold | missed |
+| Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.60 nA | +3.25 nA at ff_hot | missed |
 | Core DRC, LVS (signoff/core.toml, drawn core, 80,457 um2) | clean, match | | | met |
 | Centre frequency at all codes, model agreement, trimmed offset, logic and flow | | | | not built |
+
+The whole `signoff run signoff/biquad.toml` took 130 minutes of user time (20 minutes
+of wall time on 8 cores).
 
 ![iout samples of the bandpass bench](doc/bandpass_tt.png)
 
@@ -138,9 +143,11 @@ memory; it is not yet redrawn for the present one.
 The drawn core, integrator 2 with its divider, as `make layout` writes it
 (`layout/core.tcl`, picture by `scripts/layout_png.py`).
 
-`make readout` and `make code0` run from `runs/records.toml`, outside CI. Their last
-records (`runs/readout_tt.txt`, `runs/code0_tt.txt`) were made with the first landed
-memory and are kept until they are run again on the present one.
+`make readout` and `make code0` run from `runs/records.toml`, outside CI, with the
+extracted core in the channel. Their records (`runs/readout_tt.txt`, `runs/code0_tt.txt`)
+were made at tt on commit e9ced15. At code 0 the untrimmed output stays bounded after a
+kick (envelope ratio 1.02) with a mean late output of -1.23 uA. `make crossings` was run
+on the same commit (`runs/crossings.txt`, schematic); every block works at every crossing.
 
 ## Sign-off
 
