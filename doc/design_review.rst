@@ -171,8 +171,9 @@ specification's SM integrator. The findings and what was done:
        -36.3 dB at tt).
      - blocks the THD and slow-corner gain rows and the extracted core in the channel
      - The source of the sampling amplifier is 24 uA. THD went from -44.5 to -51.5 dB at
-       tt and from -24.7 to -36.0 dB at ss_cold, and the channel runs on the extracted
-       core at every corner. The supply current rose to 168.5 uA, above its row. See the
+       tt and from -24.7 to -36.0 dB at ss_cold (corner run with the core's schematic
+       before, corner run of commit e9ced15 with the extracted core after), and the
+       channel runs on the extracted core at every corner. The supply current rose to 168.5 uA, above its row. See the
        notes on the source current and on the extracted core in the channel.
      - benches ``thd``, ``bandpass``, ``idd``
    * - vx is made from a divider gated by vg, and vg is kicked by the memory and ladder

@@ -7,7 +7,8 @@ ss_cold, but -36.3 dB for both tones at tt (commit 14b9ef3). The core alone, sta
 the zero state, integrated with a leak of 0.066 % a period.
 
 Twenty periods of the bandpass deck at tt with the core's internal nodes saved (scratch
-runs of the extracted and of the schematic core side by side) showed the cause. The
+runs of the extracted and of the schematic core side by side, on the cells of commit
+9625547) showed the cause. The
 channel starts from its operating point, where the hold capacitors sit wherever leakage
 puts them, and the output started at -3.3 uA in both. The extracted core, with its
 larger parasitic load on the memory nodes, carried a larger state from the second period

@@ -24,7 +24,10 @@ Variant (schematic, tt unless named)           thd tt      thd ss_cold    gain s
 =============================================  ==========  =============  ==============  ========
 
 The figures are single runs of ``signoff sim signoff/biquad.toml BENCH --corner CORNER``
-on the schematic of commit 4e2e8bf with the change named. The supply current is now
+on the schematic of commit 4e2e8bf with the change named. In the corner run of commit
+e9ced15, with the drawn core extracted in the channel and the vx divider behind its
+low-pass, the adopted design gave a THD of -51.5 dB at tt and -36.0 dB at ss_cold, a
+pass-band gain of -1.94 dB at ss_cold and a supply current of 168.5 uA at tt, which is
 above its row. The four memory amplifiers each keep their own bias branches (about 6 uA
 each), and sharing them is the lever left for it.
 
