@@ -14,7 +14,7 @@ xbuf vdd 0 vxr vx vx b5 ota
 
 * memory while sampling: sampling amplifier through its switches, input device, hold capacitor
 * behind the track switch, a copy and a ladder into its node
-x1 vdd 0 vx n1a o1 b1 mota
+x1 vdd 0 vx n1a o1 b1 bn1 cn1 cp1 mota
 xsn1 n1 vdd s1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso1 o1 vdd v1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtr1 v1 vdd h1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +30,7 @@ c1 inj n1a 1
 
 * memory while holding: hold amplifier following the hold capacitor and sensing v behind its
 * output switch, which drives two copies and a ladder
-x2 vdd 0 hin2 f2a o2 b2 fota
+x2 vdd 0 hin2 f2a o2 b1 bn1 cn1 cp1 fota
 xsi2 h2 vdd hin2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsf2 v2 vdd f2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso2 o2 vdd v2 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

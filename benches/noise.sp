@@ -15,8 +15,8 @@ vinj inj 0 dc 0 ac 1
 
 * memory in its sampling phase, held at vx by the sampling amplifier; the loop can be broken
 * at the amplifier input for the feedback factor
-.subckt sampler n h v vx vg ib inj vdd vss
-xota vdd vss vx nl out ib mota
+.subckt sampler n h v vx vg ib inj vbn vcn vcp vdd vss
+xota vdd vss vx nl out ib vbn vcn vcp mota
 xsn n vdd sin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 lbreak sin nl 1e-9
 cinj inj nl 1
@@ -31,8 +31,8 @@ xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * memory in its hold phase, its hold node frozen near vx (1 Gohm holds it against junction
 * leakage), followed by the hold amplifier, its copy
 * delivering into a sampling node
-.subckt holder target vx vg ib vdd vss
-xota vdd vss hin fb out ib fota
+.subckt holder target vx vg ib vbn vcn vcp vdd vss
+xota vdd vss hin fb out ib vbn vcn vcp fota
 xsi h vdd hin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsf v vdd fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso out vdd v vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -50,26 +50,26 @@ xst out vdd target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 .ends delivery
 
 * a1: copy of b1, input ladder behind its shunt of ten units, resonator feedback ladder
-xsa1 na1 ha1 va1 vx vg ib0 inj vdd 0 sampler
-xha1 na1 vx vg ib1 vdd 0 holder
+xsa1 na1 ha1 va1 vx vg ib0 inj bn0 cn0 cp0 vdd 0 sampler
+xha1 na1 vx vg ib0 bn0 cn0 cp0 vdd 0 holder
 xina1 ina1 na1 vx vg vdd 0 delivery
 xsha1 ina1 vg vx 0 sky130_fd_pr__nfet_01v8 w=12.5 l=10.3 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xfba1 vx na1 vx vg vdd 0 delivery
 
 * b1: copy of a1, damping from its own output through a series unit
-xsb1 nb1 hb1 vb1 vx vg ib2 inj vdd 0 sampler
-xhb1 nb1 vx vg ib3 vdd 0 holder
+xsb1 nb1 hb1 vb1 vx vg ib2 inj bn2 cn2 cp2 vdd 0 sampler
+xhb1 nb1 vx vg ib2 bn2 cn2 cp2 vdd 0 holder
 xdsb1 vb1 vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdpb1 dtop nb1 vx vg vdd 0 delivery
 
 * a2: copy of b2, forward ladder
-xsa2 na2 ha2 va2 vx vg ib4 inj vdd 0 sampler
-xha2 na2 vx vg ib5 vdd 0 holder
+xsa2 na2 ha2 va2 vx vg ib4 inj bn4 cn4 cp4 vdd 0 sampler
+xha2 na2 vx vg ib4 bn4 cn4 cp4 vdd 0 holder
 xfwa2 vx na2 vx vg vdd 0 delivery
 
 * b2: copy of a2
-xsb2 nb2 hb2 vb2 vx vg ib6 inj vdd 0 sampler
-xhb2 nb2 vx vg ib7 vdd 0 holder
+xsb2 nb2 hb2 vb2 vx vg ib6 inj bn6 cn6 cp6 vdd 0 sampler
+xhb2 nb2 vx vg ib6 bn6 cn6 cp6 vdd 0 holder
 
 * conductance of the memory device at vx
 bgp gp 0 v=v(vx)+1m

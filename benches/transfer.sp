@@ -17,7 +17,7 @@ vlo lo 0 0
 xbias vdd 0 vg vxr ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xbuf vdd 0 vxr vx vx ib4 ota
 xcode hi hi hi hi hi lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vdd 0 code_drive
-xdut fwd fbk vx vg ib2 ib3 phi1 phi1e phi2 lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 core
+xdut fwd fbk vx vg ib2 phi1 phi1e phi2 lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 core
 
 * input, 1 Mohm from a source at vx plus or minus 0.1 V, steered like the forward ladder
 bsrc src 0 v=v(vx)+{sign*iin*1e6}

@@ -1,13 +1,7 @@
-.subckt fota vdd vss inp inn out ib
+.subckt fota vdd vss inp inn out ib vbn vcn vcp
 
-* bias, 2 uA in
-xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xmbc vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; puts the sinks at about 0.3 V
-xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about vdd - 1 V, keeps both mirror devices saturated
+* bias from the sampling amplifier of the pair: ib is its pmos diode, vbn, vcn and vcp its
+* sink, cascode and mirror gates, so the two amplifiers share one set of bias branches
 
 * input pair, folded into the nmos sinks
 xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 uA tail

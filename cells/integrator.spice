@@ -17,7 +17,7 @@ xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends memory
 
-.subckt pair na va ha nb vb hb vxb vg ibs ibh sa sb ta tb qa qb vdd vss
+.subckt pair na va ha nb vb hb vxb vg ib sa sb ta tb qa qb vdd vss
 
 * one sampling and one hold amplifier serve both memories, so each amplifier's offset
 * enters the a-to-b and the b-to-a transfer with opposite signs and cancels every period
@@ -25,14 +25,14 @@ xa na va ha vg ta vdd vss memory
 xb nb vb hb vg tb vdd vss memory
 
 * sampling amplifier, holds the node of the sampling memory at vxb
-xs vdd vss vxb sin sout ibs mota
+xs vdd vss vxb sin sout ib vbn vcn vcp mota
 xsna na sa sin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnb nb sb sin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsoa sout sa va vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsob sout sb vb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold amplifier, a follower of the held memory's capacitor, sensing v behind its output switch
-xh vdd vss hin hfb hout ibh fota
+xh vdd vss hin hfb hout ib vbn vcn vcp fota
 xhia ha qa hin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhib hb qb hin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhfa va qa hfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,14 +66,14 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends inverter
 
-.subckt int1 in sum fwd iout vxb vg ibs ibh phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+.subckt int1 in sum fwd iout vxb vg ib phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
 
 * phase gating
 xd2 phi2 phi2d vdd vss delay
 xti tst tstb vdd vss inverter
 
 * a1 samples in phase 1 and holds the state, b1 samples a1 in phase 2 and gives it back in phase 1
-xm sum va1 ha1 nb1 vb1 hb1 vxb vg ibs ibh phi1 phi2d phi1e phi2 phi2 phi1 vdd vss pair
+xm sum va1 ha1 nb1 vb1 hb1 vxb vg ib phi1 phi2d phi1e phi2 phi2 phi1 vdd vss pair
 
 * a1 copies: to b1, to the output
 * a copy floats outside its target phase, so the amplifier carries no dumped current
@@ -118,14 +118,14 @@ xwnb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends int1
 
-.subckt int2 sum fbk vxb vg ibs ibh phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+.subckt int2 sum fbk vxb vg ib phi1 phi1e phi2 tst on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
 
 * phase gating
 xd2 phi2 phi2d vdd vss delay
 xti tst tstb vdd vss inverter
 
 * a2 samples in phase 2, clocked opposite to a1, and b2 tracks a2 in phase 1
-xm sum va2 ha2 nb2 vb2 hb2 vxb vg ibs ibh phi2d phi1 phi2 phi1e phi1 phi2 vdd vss pair
+xm sum va2 ha2 nb2 vb2 hb2 vxb vg ib phi2d phi1 phi2 phi1e phi1 phi2 vdd vss pair
 
 * a2 copy into b2
 xcab va2 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78

@@ -1,6 +1,7 @@
-.subckt mota vdd vss inp inn out ib
+.subckt mota vdd vss inp inn out ib vbn vcn vcp
 
-* bias, 2 uA in
+* bias, 2 uA in; vbn, vcn and vcp also bias the hold amplifier of the pair, which saves
+* its 6 uA of bias branches
 xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18

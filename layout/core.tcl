@@ -391,7 +391,8 @@ if {[catch {
     set capacitors {}
 
     # rows, bottom to top; the memory devices of A2 and B2 and their copies are common-centroid
-    set sinks [concat {xmdc xmdn xmcp xm3 xm4 xm4 xm3} [lrepeat 9 xm12]]
+    # the bias branches of the pair are in the sampling amplifier, the hold amplifier takes its gates
+    set sinks [concat {xm3 xm4 xm4 xm3} [lrepeat 9 xm12]]
     set rows [list \
         ladder [divider xfb_] \
         memory {dummy xm_xa_xmi xm_xb_xmi xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi dummy} \
@@ -399,22 +400,22 @@ if {[catch {
             xm_xsnb xm_xhob xm_xhob xm_xsob xm_xb_xsvh xm_xb_xsmi} \
         steering {xsba xsab xsfbc xsfba xsfbb xsfbd xti_xn xd2_xn4 xd2_xn3 xd2_xn2 xd2_xn1} \
         logic {xti_xp xd2_xp4 xd2_xp3 xd2_xp2 xd2_xp1} \
-        sampling_sinks [prefixed xm_xs_ $sinks] \
+        sampling_sinks [prefixed xm_xs_ [concat {xmdc xmdn xmcp} $sinks]] \
         cascodes {xm_xs_xm5 xm_xs_xm6 xm_xh_xm6 xm_xh_xm5} \
         hold_sinks [prefixed xm_xh_ $sinks] \
         zeros {xm_xs_xrz xm_xh_xrz} \
         sampling_sources [prefixed xm_xs_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1
             xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}] \
         hold_switches {xm_xhfa ~xm_xhfb xm_xhia ~xm_xhib} \
-        hold_sources [prefixed xm_xh_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1
-            xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}]]
+        hold_sources [prefixed xm_xh_ {xmt xm11 xm11 xm1 xm2 xm2 xm1
+            xm7 xm8 xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}]]
 
     # spines in the channel left of the rows, from the right
-    set tracks {vss vdd vg vxb sum fbk ibs ibh phi1 phi1e phi2 phi2d tst tstb
+    set tracks {vss vdd vg vxb sum fbk ib phi1 phi1e phi2 phi2d tst tstb
         on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 xd2_d1 xd2_d2 xd2_d3
         xm_xa_ni xm_xb_ni va2 vb2 ha2 hb2 nb2 oab oba ofb xm_sin xm_sout xm_hout
-        xm_xs_vbn xm_xs_vcn xm_xs_vcp xm_xs_f1 xm_xs_f2 xm_xs_o1 xm_xs_ng xm_xs_cz
-        xm_xh_vbn xm_xh_vcn xm_xh_vcp xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz}
+        xm_vbn xm_vcn xm_vcp xm_xs_f1 xm_xs_f2 xm_xs_o1 xm_xs_ng xm_xs_cz
+        xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz}
 
     # the hold amplifier's inputs are joined to their switches by short metal3 jumpers and have no
     # spine, because their charge is shared with the held node at every switching

@@ -79,7 +79,6 @@ C {lab_pin.sym} -60 40 0 1 {name=l41 sig_type=std_logic lab=io}
 C {lab_pin.sym} -260 20 0 0 {name=l42 sig_type=std_logic lab=vx}
 C {lab_pin.sym} -260 40 0 0 {name=l43 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -260 60 0 0 {name=l44 sig_type=std_logic lab=ib0}
-C {lab_pin.sym} -260 80 0 0 {name=l45 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} -260 100 0 0 {name=l46 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -260 120 0 0 {name=l47 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} -260 140 0 0 {name=l48 sig_type=std_logic lab=phi2}
@@ -102,7 +101,6 @@ C {lab_pin.sym} 260 0 0 0 {name=l63 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 260 20 0 0 {name=l64 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 260 40 0 0 {name=l65 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 260 60 0 0 {name=l66 sig_type=std_logic lab=ib2}
-C {lab_pin.sym} 260 80 0 0 {name=l67 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 260 100 0 0 {name=l68 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 260 120 0 0 {name=l69 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 260 140 0 0 {name=l70 sig_type=std_logic lab=phi2}

@@ -17,7 +17,6 @@ L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
-L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
 L 4 -100 120 -80 120 {}
 L 4 -100 140 -80 140 {}
@@ -38,8 +37,7 @@ B 5 97.5 -2.5 102.5 2.5 {name=sum dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=fbk dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=vxb dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vg dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=ibs dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=ibh dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=phi1 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=phi1e dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=phi2 dir=in}
@@ -60,8 +58,7 @@ T {sum} 75 -6.5 0 1 0.2 0.2 {}
 T {fbk} -75 -6.5 0 0 0.2 0.2 {}
 T {vxb} -75 13.5 0 0 0.2 0.2 {}
 T {vg} -75 33.5 0 0 0.2 0.2 {}
-T {ibs} -75 53.5 0 0 0.2 0.2 {}
-T {ibh} -75 73.5 0 0 0.2 0.2 {}
+T {ib} -75 53.5 0 0 0.2 0.2 {}
 T {phi1} -75 93.5 0 0 0.2 0.2 {}
 T {phi1e} -75 113.5 0 0 0.2 0.2 {}
 T {phi2} -75 133.5 0 0 0.2 0.2 {}
