@@ -173,8 +173,11 @@ specification's SM integrator. The findings and what was done:
      - The source of the sampling amplifier is 24 uA. THD went from -44.5 to -51.5 dB at
        tt and from -24.7 to -36.0 dB at ss_cold (corner run with the core's schematic
        before, corner run of commit e9ced15 with the extracted core after), and the
-       channel runs on the extracted core at every corner. The supply current rose to 168.5 uA, above its row. See the
-       notes on the source current and on the extracted core in the channel.
+       channel runs on the extracted core at every corner. The supply current rose to
+       168.5 uA. The hold amplifier of each pair now takes its bias branches from the
+       sampling amplifier, which brought it to 156.0 uA at tt (signoff run of commit
+       4e6975c, extracted core). See the notes on the source current and on the extracted
+       core in the channel.
      - benches ``thd``, ``bandpass``, ``idd``
    * - vx is made from a divider gated by vg, and vg is kicked by the memory and ladder
        gates at every phase edge in proportion to the states, so vx differed between a

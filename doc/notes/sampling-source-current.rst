@@ -28,8 +28,27 @@ on the schematic of commit 4e2e8bf with the change named. In the corner run of c
 e9ced15, with the drawn core extracted in the channel and the vx divider behind its
 low-pass, the adopted design gave a THD of -51.5 dB at tt and -36.0 dB at ss_cold, a
 pass-band gain of -1.94 dB at ss_cold and a supply current of 168.5 uA at tt, which is
-above its row. The four memory amplifiers each keep their own bias branches (about 6 uA
-each), and sharing them is the lever left for it.
+above its row. The four memory amplifiers each kept their own bias branches (about 6 uA
+each).
+
+Shared bias branches
+--------------------
+
+A transient with a separate supply for each block (idd deck at tt, extracted core, commit
+e9ced15) split the 168.5 uA into 67.8 uA for integrator 1, 66.0 uA for integrator 2,
+27.6 uA for the vx buffer, 4.2 uA for the bias, 2.9 uA for the trim DAC and nothing for
+the comparator and the logic. The sampling amplifier (about 38 uA) and the hold amplifier
+(about 26 uA) of a pair had identical bias stacks, each with its own pmos diode on a 2 uA
+sink of the bias cell and about 4 uA in its vbn, vcn and vcp branches.
+
+The hold amplifier now takes ib, vbn, vcn and vcp from the sampling amplifier of its pair
+(``cells/fota.spice``), so each pair runs one set of bias branches and takes one bias
+output. The bias outputs ib1 and ib3 are left spare, as ib7 was. The full signoff run of
+commit 4e6975c (extracted core) gave a supply current of 156.0 uA at tt, which meets its
+row. Nothing else moved by more than the run-to-run scatter: THD -51.5 dB at tt and
+-36.0 dB at ss_cold, pass-band gain -0.74 dB at tt and -1.94 dB at ss_cold, and the
+lowest phase margin 75.1 degrees at ff_hot. The drawn core lost seven devices and is
+79,744 um2 (DRC clean, LVS matched).
 
 Other attempts
 --------------

@@ -99,7 +99,7 @@ leg of ten units, which sets the input coefficient a = 0.468.
 
 Channel figures come from one `signoff run signoff/biquad.toml` over the three corners
 of the specification, tt (1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and ff_hot
-(1.8 V, 70 C, passives low), at commit e9ced15, with the drawn core extracted in every
+(1.8 V, 70 C, passives low), at commit 4e6975c, with the drawn core extracted in every
 channel bench and the other blocks from their schematics. Core figures come from
 `signoff run signoff/core.toml` on the drawn core alone (extracted). The dynamic range
 is an estimate from .noise with sampled kT/C folding. Items marked missed or not built
@@ -110,23 +110,23 @@ stand in `signoff/pending`.
 | Pass-band gain at 8 kHz, code 31 (bench bandpass) | -1 to +1 dB | -0.74 dB | -1.94 dB at ss_cold | missed at ss_cold |
 | Gain at 2 kHz, code 31 (bench bandpass) | -20 to -15 dB | -18.51 dB | -19.08 dB at ff_hot | met |
 | THD, 8 kHz at 70 % of full scale (bench thd) | at most -46 dB | -51.5 dB | -36.0 dB at ss_cold | missed at ss_cold |
-| Supply ripple at the output (bench psr) | at most -40 dBFS | -66.6 dBFS | -57.4 dBFS at ss_cold | met |
-| Supply current (bench idd) | at most 160 uA at tt | 168.5 uA | | missed |
-| Phase margin, every amplifier loop (bench loop) | at least 60 deg | | 75.3 deg | met |
+| Supply ripple at the output (bench psr) | at most -40 dBFS | -66.1 dBFS | -57.2 dBFS at ss_cold | met |
+| Supply current (bench idd) | at most 160 uA at tt | 156.0 uA | | met |
+| Phase margin, every amplifier loop (bench loop) | at least 60 deg | | 75.1 deg | met |
 | Gain margin, every amplifier loop (bench loop) | at least 10 dB | | 11.7 dB | met |
 | Reference start-up (bench startup) | at most 100 us | 5.95 us | 6.95 us at ss_cold | met |
-| Integrator 1 coefficient at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -1.08 % to -0.52 % | -4.69 % at ss_cold, code 0 | met at codes 15 and 31, missed at code 0 at ss_cold |
-| Integrator 2 coefficient at codes 0, 15, 31 (same benches) | within 3 % | -6.7 % to +4.4 % | -20.7 % at ff_hot, code 0 | missed |
+| Integrator 1 coefficient at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -1.08 % to -0.52 % | -4.71 % at ss_cold, code 0 | met at codes 15 and 31, missed at code 0 at ss_cold |
+| Integrator 2 coefficient at codes 0, 15, 31 (same benches) | within 3 % | -6.7 % to +4.4 % | -20.3 % at ff_hot, code 0 | missed |
 | Dynamic range, estimate (bench noise) | at least 60 dB | 39.4 dB | 38.0 dB at ss_cold | missed |
-| Centre frequency at code 11, pole-pair fit (bench impulse_c11, project row) | within 5 % | +3.62 % | +6.59 % at ff_hot | met at tt and ss_cold |
+| Centre frequency at code 11, pole-pair fit (bench impulse_c11, project row) | within 5 % | +3.60 % | +6.56 % at ff_hot | met at tt and ss_cold |
 | Divider ratio at codes 0, 11, 15, 31 (bench ladder, project rows) | within 1 % | -0.19 % worst | -0.27 % at ss_cold | met |
 | Divider ratio under mismatch, codes 0 and 31, 20 samples (bench ladder) | within 2 % | -0.58 % worst | | met |
 | Comparator offset, 20 samples (bench comparator_offset) | within 10 mV | +6.5 mV worst | | met |
 | Trim DAC steps, 20 samples (bench dac_steps) | 25 to 75 nA | 45.8 to 56.6 nA | | met |
-| Memory pair offset and leak a period, 10 samples (bench transfer, extracted core) | 0.6 nA, 0.02 % | -22.0 nA, +4.99 % worst | | missed |
-| Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.51 % | +0.84 % at ss_cold | missed |
-| Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.60 nA | +3.25 nA at ff_hot | missed |
-| Core DRC, LVS (signoff/core.toml, drawn core, 80,457 um2) | clean, match | | | met |
+| Memory pair offset and leak a period, 10 samples (bench transfer, extracted core) | 0.6 nA, 0.02 % | -14.0 nA, +4.15 % worst | | missed |
+| Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.50 % | +0.87 % at ss_cold | missed |
+| Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.34 nA | +3.12 nA at ff_hot | missed |
+| Core DRC, LVS (signoff/core.toml, drawn core, 79,744 um2) | clean, match | | | met |
 | Centre frequency at all codes, model agreement, trimmed offset, logic and flow | | | | not built |
 
 The whole `signoff run signoff/biquad.toml` took 130 minutes of user time (20 minutes
