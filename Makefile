@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout cal model clean
+.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal model clean
 
 all: netlist
 
@@ -71,7 +71,25 @@ layout: build/core.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
 
-cal model:
+# reset test and self-checking bench of the calibration logic in Icarus, each printing its count
+LOGIC_DIR = $(or $(SIGNOFF_DIR),build/logic)
+
+logic:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp rtl/cal_engine.sv tests/logic/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
+	iverilog -g2012 -o $(LOGIC_DIR)/bench.vvp rtl/cal_engine.sv model/biquad.sv tests/logic/cal_engine_tb.sv
+	vvp -n $(LOGIC_DIR)/bench.vvp +params=tests/cases/model_nominal.params
+
+# the stock flow on the calibration logic, to routing, into build/flow or SIGNOFF_DIR
+flow:
+	bash flow/run.sh
+
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/biquad.vvp model/biquad.sv
+
+cal:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

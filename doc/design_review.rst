@@ -81,8 +81,11 @@ typical corner unless stated.
      - ``cells/integrator.spice``, ``xschem/channel.sch``
    * - Nothing sets the code to 31 during calibration.
      - blocks the trimmed offset row
-     - cal_en forces every code bit high in ``code_drive``.
-     - not yet simulated (the calibration bench is not built)
+     - cal_en forces every code bit high in ``code_drive``, and the calibration
+       engine gives the channel code 31 while cal_en is high and the user's code
+       after it.
+     - bench ``logic`` (code checked in every case, on the model); the transistor
+       calibration run is not built yet
    * - The feedback and damping ladders are never tested at a code other than
        31.
      - degrades centre frequency at other codes
@@ -92,9 +95,10 @@ typical corner unless stated.
    * - The first calibration decision comes before the old filter state has
        decayed.
      - blocks the trimmed offset row
-     - Rule for the calibration engine: wait 128 periods after cal_en rises
-       before the first bit. The engine is not built yet.
-     - none yet
+     - The calibration engine waits 128 periods after cal_en rises, then gives
+       each bit 64 periods to settle and one for the strobe.
+     - bench ``logic`` (first strobe 192 periods after cal_en rises, full-scale old
+       state of either sign, on the model)
 
 Review of the first landing
 ---------------------------

@@ -1049,6 +1049,115 @@ try {
         rejected_for "*missing*" dac file=dac_down.txt first=5e-6
     }
 
+    # flow figures
+
+    proc write_text {name text} {
+        set channel [open [file join $::scratch $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+
+    set violation "  violation type: Short\n\tsrcs: net:_012_ net:_034_ \n    bbox = ( 12.1, 8.4 ) - ( 12.3, 8.6 ) on Layer met1\n"
+    write_text drc_three.rpt [string repeat $violation 3]
+    write_text drc_none.rpt ""
+    write_text drc_garbled.rpt "$violation  unexpected text\n"
+    set slack_lines {{slow setup 3704.46} {slow hold 0.756} {fast setup 3705.55} {fast hold -0.103}}
+    write_text slack.txt [join $slack_lines \n]\n
+    write_text slack_short.txt [join [lrange $slack_lines 0 2] \n]\n
+    write_text slack_twice.txt [join [lreplace $slack_lines 3 3 {slow hold 0.5}] \n]\n
+    write_text slack_garbled.txt [join [lreplace $slack_lines 1 1 {slow hold 0.7x6}] \n]\n
+    write_text slack_corner.txt [join [lreplace $slack_lines 2 2 {typical setup 3705.0}] \n]\n
+
+    # each slack is printed once for each corner, slow first, so the lines are compared in order
+    test flow_known_figures {
+        foreach {file violations} {drc_three.rpt 3 drc_none.rpt 0} {
+            set result [post flow drc=$file slack=slack.txt]
+            if {[dict get $result code] != 0} {
+                error "flow exited [dict get $result code]: [dict get $result stderr]"
+            }
+            set expected [list "drc_violations = $violations" "setup_slack_ns = 3704.46" "hold_slack_ns = 0.756" \
+                "setup_slack_ns = 3705.55" "hold_slack_ns = -0.103"]
+            set printed [split [string trim [dict get $result stdout]] \n]
+            if {$printed ne $expected} {
+                error "flow printed \"[join $printed {; }]\" for $file"
+            }
+        }
+    }
+
+    test flow_bad_files {
+        rejected_for "*cannot read*" flow drc=absent.rpt slack=slack.txt
+        rejected_for "*cannot read*" flow drc=drc_none.rpt slack=absent.txt
+        rejected_for "*unexpected line*" flow drc=drc_garbled.rpt slack=slack.txt
+        rejected_for "*no hold slack at fast*" flow drc=drc_none.rpt slack=slack_short.txt
+        rejected_for "*twice*" flow drc=drc_none.rpt slack=slack_twice.txt
+        rejected_for "*not a finite number*" flow drc=drc_none.rpt slack=slack_garbled.txt
+        rejected_for "*unexpected line*" flow drc=drc_none.rpt slack=slack_corner.txt
+        rejected_for "*missing*" flow drc=drc_none.rpt
+    }
+
+    # parameter file of the model
+
+    proc run_model {params} {
+        global root scratch
+        set program [file join $scratch model_probe.vvp]
+        if {![file exists $program]} {
+            exec iverilog -g2012 -o $program [file join $root model biquad.sv] [file join $root tests logic model_probe.sv]
+        }
+        set status [catch {exec vvp -n $program +params=$params 2>@1} output]
+        list $status $output
+    }
+
+    proc model_params {name script} {
+        set lines [split [string trim [read_text [file join $::root tests cases model_nominal.params]]] \n]
+        set lines [apply [list lines $script] $lines]
+        write_text $name [join $lines \n]\n
+    }
+
+    test model_known_ringing {
+        lassign [run_model [file join $root tests cases model_nominal.params]] status output
+        if {$status} {
+            error "the model stopped: $output"
+        }
+        set alpha 0.194
+        set damping 0.097
+        set s1 0.0
+        set s2 0.0
+        set x 1e-6
+        set expected {}
+        for {set n 0} {$n < 8} {incr n} {
+            set s1 [expr {$s1 / (1.0 + $damping) + $alpha * (0.468 * $x + $s2)}]
+            set s2 [expr {$s2 - $alpha * $s1}]
+            lappend expected [expr {$s1 + 100e-9}]
+            set x 0.0
+        }
+        set printed [regexp -all -inline -line {^iout = (\S+)$} $output]
+        if {[llength $printed] != 16} {
+            error "the model printed \"$output\""
+        }
+        foreach {line value} $printed reference $expected {
+            near $value $reference 1e-15 "iout"
+        }
+    }
+
+    test model_bad_params {
+        model_params params_missing.txt {lsearch -all -inline -not $lines {k_damp *}}
+        model_params params_garbled.txt {lreplace $lines 3 3 "a 0.4x68"}
+        model_params params_unknown.txt {lreplace $lines 3 3 "alpha 0.468"}
+        model_params params_dac.txt {lsearch -all -inline -not $lines {dac_31 *}}
+        foreach {file pattern} {
+            absent.txt "*cannot read*"
+            params_missing.txt "*has no k_damp*"
+            params_garbled.txt "*line 4*"
+            params_unknown.txt "*unknown parameter alpha*"
+            params_dac.txt "*has no dac_31*"
+        } {
+            lassign [run_model [file join $scratch $file]] status output
+            if {!$status || ![string match $pattern $output] || [regexp -line {^iout = } $output]} {
+                error "the model ran on $file: $output"
+            }
+        }
+    }
+
 } finally {
     file delete -force $scratch
 }

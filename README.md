@@ -73,6 +73,10 @@ leg of ten units, which sets the input coefficient a = 0.468.
 | Code bit drivers | `cells/code_drive.spice` |
 | StrongARM comparator | `cells/comparator.spice` |
 | Trim current DAC | `cells/trim_dac.spice` |
+| Calibration engine (synthesisable SystemVerilog) | `rtl/cal_engine.sv` |
+| Real-number model of the channel | `model/biquad.sv`, nominal parameters in `tests/cases/model_nominal.params` |
+| Reset test and self-checking bench of the calibration logic | `tests/logic/` |
+| Flow of the calibration logic (OpenROAD-flow-scripts, sky130hd) | `flow/` |
 | Testbenches | `benches/*.sp` |
 | Measurements | `scripts/*.tcl`, tested by `tests/run.tcl` |
 | Sign-off configurations | `signoff/biquad.toml` (channel, kind models), `signoff/core.toml` (drawn core, kind analog), limits in `signoff/*.limits.toml` |
@@ -95,6 +99,39 @@ leg of ten units, which sets the input coefficient a = 0.468.
 | comp_clk, comp_out | in, out | comparator strobe and decision |
 | tst | in | sends the resonator feedback and damping ladders to vx for the coefficient benches |
 
+## Calibration logic
+
+`cal_engine` trims the output offset by successive approximation. It runs after every
+reset and again on a `start` pulse. It raises cal_en, which holds the input at vx, routes
+iout into the transimpedance stage and forces the code to 31, and sets trim to 16. After
+128 clock periods it tests the five trim bits from the top, 65 periods a bit: 64 for the
+channel to settle on the trial code and one for the comparator strobe. A bit is kept when
+the comparator finds that the output still sinks current. After the last bit cal_en
+falls, the user's code returns, and trim and done hold until the next start or reset. A
+search takes 128 + 5 x 65 = 453 periods, 1.77 ms at 256 kHz. Because the comparator
+gives only a sign, the search ends on the highest code at which the output still sinks,
+so the residual lies within one step (50 nA, 1 % of full scale) below zero, plus the
+comparator offset.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 256 kHz, rising at the end of phase 2, where the comparator is read |
+| rst_n | in | asynchronous reset, active low; starts a calibration |
+| start | in | a one-period pulse runs the calibration again, also one that is running |
+| code_in[4:0] | in | the user's code |
+| comp_out | in | comparator decision, taken at the edge that ends the strobe |
+| code_out[4:0] | out | 31 while cal_en is high, otherwise code_in |
+| trim[4:0] | out | 16 from the start of a calibration, then the search; held afterwards |
+| cal_en | out | high from reset or start until the last bit |
+| comp_clk | out | comparator strobe, high for the last period of each bit |
+| done | out | high after the last bit until the next start or reset |
+
+The model (`model/biquad.sv`) runs in Icarus Verilog 13 (`iverilog -g2012`). It takes
+its parameters from a file named by `+params=FILE` and stops on a missing, repeated or
+unknown name. The logic bench runs the engine on it with nominal parameters, over
+output offsets of both signs, the end codes, comparator offsets, a full-scale old state
+of either sign and a user code of 0.
+
 ## Results
 
 Channel figures come from one `signoff run signoff/biquad.toml` over the three corners
@@ -102,8 +139,10 @@ of the specification, tt (1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and 
 (1.8 V, 70 C, passives low), at commit 4e6975c, with the drawn core extracted in every
 channel bench and the other blocks from their schematics. Core figures come from
 `signoff run signoff/core.toml` on the drawn core alone (extracted). The dynamic range
-is an estimate from .noise with sampled kT/C folding. Items marked missed or not built
-stand in `signoff/pending`.
+is an estimate from .noise with sampled kT/C folding. The logic and flow figures come
+from `signoff sim signoff/biquad.toml logic` and `... flow` on the commit that adds the
+calibration engine; they take no transistors. Items marked missed or not built stand in
+`signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -127,7 +166,10 @@ stand in `signoff/pending`.
 | Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.50 % | +0.87 % at ss_cold | missed |
 | Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.34 nA | +3.12 nA at ff_hot | missed |
 | Core DRC, LVS (signoff/core.toml, drawn core, 79,744 um2) | clean, match | | | met |
-| Centre frequency at all codes, model agreement, trimmed offset, logic and flow | | | | not built |
+| Calibration logic bench, failed checks (bench logic) | 0 | 0 | | met |
+| Calibration logic after reset, unknown outputs (bench logic, Icarus) | 0 | 0 | | met |
+| Flow of the calibration logic: routing violations, setup and hold slack at ss_100C_1v40 and ff_n40C_1v95 with a 5 % derate (bench flow) | 0, at least 0 ns | 0 violations, setup 3703.7 ns, hold 0.106 ns worst | | met |
+| Centre frequency at all codes on the model, model agreement, trimmed offset | | | | not built |
 
 The whole `signoff run signoff/biquad.toml` took 130 minutes of user time (20 minutes
 of wall time on 8 cores).
@@ -152,8 +194,9 @@ on the same commit (`runs/crossings.txt`, schematic); every block works at every
 ## Sign-off
 
 The project needs the sign-off tool `signoff` on the path, with ngspice, xschem,
-Magic, a Python with the klayout module (`PYTHON_EXE`) and the sky130A PDK under
-`PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. While rows are
+Magic, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (Yosys
+with read_slang), a Python with the klayout module (`PYTHON_EXE`) and the sky130A PDK
+under `PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. While rows are
 missed or parts are not built, `signoff run` ends in `SIGNOFF OPEN` and every open
 item stands in `signoff/pending` with its figure or reason.
 
@@ -175,4 +218,7 @@ configuration in `signoff/`, prints `signoff/pending` and the user time of the r
 | `make psr` | the supply-ripple bench at the three corners |
 | `make crossings` | the shortest block benches at the four corner crossings, into `runs/crossings.txt` |
 | `make test` | measurement tests, sign-off of every configuration, the pending list |
-| `make cal SEEDS=20`, `make model` | not built yet, they stop with a message |
+| `make logic` | reset test and self-checking bench of the calibration logic in Icarus |
+| `make flow` | the stock OpenROAD flow on the calibration logic, into `build/flow` |
+| `make model` | compiles the model; its bench is not built yet |
+| `make cal SEEDS=20` | not built yet, it stops with a message |
