@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal model clean
+.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal cal-run model clean
 
 all: netlist
 
@@ -88,6 +88,20 @@ flow:
 model:
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/biquad.vvp model/biquad.sv
+
+# the calibration once on transistors, the engine in Icarus through d_cosim
+build/cal/cal_cosim.vvp: rtl/cal_engine.sv benches/cal_cosim.sv
+	mkdir -p build/cal
+	iverilog -g2012 -o $@ benches/cal_cosim.sv rtl/cal_engine.sv
+
+cal-run: netlist layout build/cal/cal_cosim.vvp
+	mkdir -p runs
+	/usr/bin/time -f "user time %U s, wall time %e s" -o build/cal/time.txt \
+	  $(SIGNOFF) sim runs/records.toml cal_run --corner $(CORNER) --out build/signoff/records > build/cal/sim.txt; \
+	  status=$$?; { echo "cal_run at $(CORNER), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), extracted core"; \
+	  cat build/cal/sim.txt build/cal/time.txt; } > runs/cal_run_$(CORNER).txt; \
+	  grep -h "^strobe\|^trim_found\|^done_at\|^offset_after_na" build/signoff/records/spec/cal_run/$(CORNER)/run.log >> runs/cal_run_$(CORNER).txt; \
+	  cat runs/cal_run_$(CORNER).txt; exit $$status
 
 cal:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
