@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal cal-run model clean
+.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal cal-run model model-records clean
 
 all: netlist
 
@@ -85,9 +85,26 @@ logic:
 flow:
 	bash flow/run.sh
 
-model:
-	mkdir -p build/model
-	iverilog -g2012 -o build/model/biquad.vvp model/biquad.sv
+# the model bench at one corner, and its table of every code
+MODEL_DIR = build/signoff/model/spec/model/$(CORNER)
+
+# the table is printed whether or not every code meets its row
+model: netlist layout
+	@status=0; \
+	$(SIGNOFF) sim signoff/biquad.toml model --corner $(CORNER) --out build/signoff/model || status=1; \
+	cat $(MODEL_DIR)/table.txt; exit $$status
+
+# tones at every code and a long run at code 0 on the parameters of the model bench, outside CI
+model-records:
+	-$(MAKE) model
+	test -s $(MODEL_DIR)/model.params
+	vvp -n $(MODEL_DIR)/model.vvp +params=$(MODEL_DIR)/model.params +out=$(MODEL_DIR)/tones.txt +mode=tone
+	vvp -n $(MODEL_DIR)/model.vvp +params=$(MODEL_DIR)/model.params +out=$(MODEL_DIR)/settle.txt +mode=settle +span=65536 +first=0 +last=0
+	mkdir -p runs
+	{ echo "Model records at $(CORNER): full-scale (5 uA) tones at 250 Hz x (code + 1), 2048 periods after the settling, and a 5 uA kick at code 0 followed by 65536 periods, on the parameters that signoff sim signoff/biquad.toml model --corner $(CORNER) extracted from block runs (extracted core) on commit $$(git describe --always --dirty)."; \
+	  tclsh scripts/records.tcl tones=$(MODEL_DIR)/tones.txt settle=$(MODEL_DIR)/settle.txt amplitude=5e-6; } > runs/model_$(CORNER).txt
+	cat runs/model_$(CORNER).txt
+
 
 # the calibration once on transistors, the engine in Icarus through d_cosim
 build/cal/cal_cosim.vvp: rtl/cal_engine.sv benches/cal_cosim.sv

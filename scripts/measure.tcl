@@ -372,10 +372,35 @@ proc measure::pole_fit {response} {
         "the response does not determine a pole pair"
 }
 
-proc measure::resonance {response fs} {
+# the same with a constant term, for a single run whose output settles to an offset
+proc measure::pole_fit_level {response} {
+    if {[llength $response] < 6} {
+        error "need at least 6 samples to fit a pole pair and a level, got [llength $response]"
+    }
+    fit [lrange $response 2 end] [list [lrange $response 1 end-1] [lrange $response 0 end-2] \
+        [lrepeat [expr {[llength $response] - 2}] 1.0]] \
+        "the response does not determine a pole pair and a level"
+}
+
+# an overdamped pair, where allowed, has the natural frequency sqrt(ln p1 ln p2) fs / 2 pi
+proc measure::resonance {response fs {level 0} {overdamped 0}} {
     variable pi
-    lassign [pole_fit $response] c1 c2
+    if {$level} {
+        lassign [pole_fit_level $response] c1 c2
+    } else {
+        lassign [pole_fit $response] c1 c2
+    }
     set discriminant [expr {$c1 * $c1 + 4.0 * $c2}]
+    if {$discriminant >= 0 && $overdamped} {
+        set root [expr {sqrt($discriminant)}]
+        set low [expr {($c1 - $root) / 2.0}]
+        set high [expr {($c1 + $root) / 2.0}]
+        if {!($low > 0 && $high < 1)} {
+            error "the fitted real poles $low and $high do not both lie between 0 and 1"
+        }
+        set w [expr {sqrt(log($low) * log($high))}]
+        return [dict create f0 [expr {$w * $fs / (2.0 * $pi)}] q [expr {-$w / (log($low) + log($high))}]]
+    }
     if {$discriminant >= 0} {
         error "the fitted poles are real (c1 $c1, c2 $c2)"
     }

@@ -1158,6 +1158,370 @@ try {
         }
     }
 
+    # block parameters of the model
+
+    # errors holds a relative error of the forward share at some codes, for the worst ratio error
+    proc ladder_wave {name {errors {}} {codes {}}} {
+        set rows {}
+        set index 0
+        for {set code 0} {$code < 32} {incr code} {
+            set share [expr {($code + 1) / 32.0}]
+            if {[dict exists $errors $code]} {
+                set share [expr {$share * (1.0 + [dict get $errors $code])}]
+            }
+            set shown [expr {[dict exists $codes $code] ? [dict get $codes $code] : $code}]
+            foreach sign {1.0 -1.0} {
+                set t [expr {29.9e-6 + $index * 10e-6}]
+                set memory [expr {$sign * 1e-6 + 0.1e-6}]
+                set top [expr {0.2 * $sign * 1e-6}]
+                set drive [expr {$sign * 0.08}]
+                lappend rows [list $t $top $memory [expr {1.01 * $memory + 5e-9}] \
+                    [expr {$share * $top}] [expr {($code + 1) / 64.0 * $top}] [expr {$sign * 3e-6}] \
+                    [expr {($code + 1) / 32.0 * $sign * 3e-6 / 11.0}] 12e-6 [expr {$drive / 2e6}] $drive $shown]
+                incr index
+            }
+        }
+        set first [lindex $rows 0]
+        lset first 0 0.0
+        write_wave $name {time top memory copy fwd damp input inout saturation resistor drive code} \
+            [linsert $rows 0 $first]
+    }
+
+    # state(n+1) = state(n) - gain injected - leak state(n) + offset, read as scale state + zero,
+    # with the charge of a steady injected current
+    proc state_wave {name column first injected gain leak offset scale zero} {
+        set rows [list [list 0.0 $zero 0.0]]
+        set state 0.0
+        for {set n 0} {$n < 11} {incr n} {
+            set t [expr {$first + $n * 3.90625e-6}]
+            lappend rows [list $t [expr {$scale * $state + $zero}] [expr {$injected * $t}]]
+            set state [expr {$state - $gain * $injected - $leak * $state + $offset}]
+        }
+        write_wave $name [list time $column charge] $rows
+    }
+
+    proc dac_wave {name} {
+        set rows {}
+        for {set index 0} {$index < 32} {incr index} {
+            set code [expr {31 - $index}]
+            lappend rows [list [expr {29.9e-6 + $index * 10e-6}] [expr {($code - 16) * 50e-9}] $code]
+        }
+        set first [lindex $rows 0]
+        lset first 0 0.0
+        write_wave $name {time dac code} [linsert $rows 0 $first]
+    }
+
+    proc write_text {name text} {
+        set channel [open [file join $::scratch $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+
+    ladder_wave ladder.txt
+    state_wave core_plus.txt feedback 3.3060e-5 100e-9 1.04 0.001 3e-9 0.2 0.0
+    state_wave core_minus.txt feedback 3.3060e-5 -100e-9 1.04 0.001 3e-9 0.2 0.0
+    state_wave int1_plus.txt output 3.5070e-5 100e-9 0.98 0.004 -2e-9 1.01 5e-9
+    state_wave int1_minus.txt output 3.5070e-5 -100e-9 0.98 0.004 -2e-9 1.01 5e-9
+    dac_wave dac.txt
+    write_text comparator.log "Circuit: comparator\noffset_mv = 2.0\nresolution_mv = 0.15625\n"
+
+    set parameter_runs {
+        ladder=ladder.txt ladder_first=29.9e-6 interval=10e-6
+        core_plus=core_plus.txt core_minus=core_minus.txt core_first=3.3060e-5
+        int1_plus=int1_plus.txt int1_minus=int1_minus.txt int1_first=3.5070e-5
+        period=3.90625e-6 count=11 window_start=1.0e-6 window_end=1.9e-6 dac=dac.txt dac_first=29.9e-6 comparator=comparator.log
+        out=model.params
+    }
+
+    proc read_params {name} {
+        set values {}
+        foreach line [split [string trim [read_text [file join $::scratch $name]]] \n] {
+            dict set values {*}$line
+        }
+        return $values
+    }
+
+    test parameters_known {
+        set result [figures parameters {*}$parameter_runs]
+        near [dict get $result k] 0.2 1e-9 k
+        near [dict get $result gain1] 0.98 1e-6 gain1
+        near [dict get $result gain2] 1.04 1e-6 gain2
+        near [dict get $result k_damp] 0.1 1e-9 k_damp
+        near [dict get $result a] [expr {1.0 / 2.2}] 1e-5 a
+        near [dict get $result leak1_pct] 0.4 1e-6 leak1_pct
+        near [dict get $result leak2_pct] 0.1 1e-6 leak2_pct
+        near [dict get $result offset1_na] -2.0 1e-4 offset1_na
+        near [dict get $result offset2_na] 3.0 1e-4 offset2_na
+        near [dict get $result gain_out] 1.01 1e-9 gain_out
+        near [dict get $result offset_out_na] 5.0 1e-4 offset_out_na
+        near [dict get $result imax_ua] 12.0 1e-6 imax_ua
+        near [dict get $result comp_offset_na] 1.0 1e-6 comp_offset_na
+        near [dict get $result ratio_err_pct] 0.0 1e-9 ratio_err_pct
+
+        set params [read_params model.params]
+        if {[dict size $params] != 76} {
+            error "model.params holds [dict size $params] parameters"
+        }
+        near [dict get $params ratio_5] [expr {6.0 / 32.0}] 1e-9 ratio_5
+        near [dict get $params ratio_31] 1.0 1e-9 ratio_31
+        near [dict get $params dac_0] -0.8e-6 1e-15 dac_0
+        near [dict get $params dac_31] 0.75e-6 1e-15 dac_31
+        near [dict get $params k1] 0.196 1e-9 k1
+        near [dict get $params k2] 0.208 1e-9 k2
+        near [dict get $params offset2] 3e-9 1e-13 offset2
+    }
+
+    test parameters_reading_turned_over {
+        state_wave core_plus_turned.txt feedback 3.3060e-5 100e-9 1.04 0.001 3e-9 -0.2 0.0
+        state_wave core_minus_turned.txt feedback 3.3060e-5 -100e-9 1.04 0.001 3e-9 -0.2 0.0
+        rejected_for "*gain of*" parameters {*}[with [with $parameter_runs core_plus core_plus_turned.txt] \
+            core_minus core_minus_turned.txt]
+        set result [figures parameters {*}[with [with $parameter_runs core_plus core_minus.txt] \
+            core_minus core_plus.txt]]
+        near [dict get $result offset2_na] 3.0 1e-4 offset2_na
+        near [dict get $result gain2] 1.04 1e-6 gain2
+    }
+
+    test parameters_worst_ratio {
+        foreach {errors expected} {
+            {3 0.02 20 -0.015} 2.0
+            {3 -0.01 20 0.03} 3.0
+            {3 -0.02 20 0.015} -2.0
+            {3 0.01 20 -0.03} -3.0
+        } {
+            ladder_wave ladder_uneven.txt $errors
+            set result [figures parameters {*}[with $parameter_runs ladder ladder_uneven.txt]]
+            near [dict get $result ratio_err_pct] $expected 1e-4 "ratio_err_pct with errors $errors"
+        }
+    }
+
+    test parameters_refusals {
+        edit_wave ladder.txt ladder_garbled.txt {lreplace $lines 3 3 " 4.99e-05 2.0e-0.7 1 1 1 1 1 1 1 1 1 1"}
+        rename_column ladder.txt ladder_renamed.txt memory
+        write_text comparator_none.log "offset_mv = nan\n"
+        write_text comparator_twice.log "offset_mv = 1.0\noffset_mv = 2.0\n"
+        state_wave core_still_plus.txt feedback 3.3060e-5 100e-9 0.0 0.001 3e-9 0.2 0.0
+        state_wave core_still_minus.txt feedback 3.3060e-5 -100e-9 0.0 0.001 3e-9 0.2 0.0
+        ladder_wave ladder_stuck.txt {} {17 16}
+        rejected_for "*reads 16*" parameters {*}[with $parameter_runs ladder ladder_stuck.txt]
+        rejected_for "*cannot read*" parameters {*}[with $parameter_runs ladder absent.txt]
+        rejected_for "*line*" parameters {*}[with $parameter_runs ladder ladder_garbled.txt]
+        rejected_for "*has no column*" parameters {*}[with $parameter_runs ladder ladder_renamed.txt]
+        rejected_for "*offset_mv*" parameters {*}[with $parameter_runs comparator comparator_none.log]
+        rejected_for "*offset_mv*" parameters {*}[with $parameter_runs comparator comparator_twice.log]
+        rejected_for "*cannot read*" parameters {*}[with $parameter_runs comparator absent.log]
+        rejected_for "*input*" parameters {*}[with [with $parameter_runs core_plus core_still_plus.txt] \
+            core_minus core_still_minus.txt]
+        rejected_for "*missing*" parameters {*}[lrange $parameter_runs 0 end-1]
+        rejected_for "*window*" parameters {*}[with $parameter_runs window_end 5e-6]
+        rejected_for "*window*" parameters {*}[with $parameter_runs window_start 2e-6]
+    }
+
+    # model responses and their fits
+
+    proc pole_pair {f0 q fs} {
+        set w [expr {2.0 * $::pi * $f0 / $fs}]
+        set decay [expr {$w / (2.0 * $q)}]
+        list [expr {exp(-$decay)}] [expr {sqrt($w * $w - $decay * $decay)}]
+    }
+
+    # impulse response of 1 / (1 - 2 r cos(angle) / z + r^2 / z^2)
+    proc pair_response {f0 q fs size {scale 1.0}} {
+        lassign [pole_pair $f0 $q $fs] radius angle
+        set samples {}
+        for {set n 0} {$n < $size} {incr n} {
+            lappend samples [expr {$scale * $radius ** $n * sin($angle * ($n + 1)) / sin($angle)}]
+        }
+        return $samples
+    }
+
+    proc pair_gain_db {f0 q fs} {
+        lassign [pole_pair $f0 $q $fs] radius angle
+        set w [expr {2.0 * $::pi * $f0 / $fs}]
+        set re [expr {1.0 - 2.0 * $radius * cos($angle) * cos($w) + $radius ** 2 * cos(2.0 * $w)}]
+        set im [expr {2.0 * $radius * cos($angle) * sin($w) - $radius ** 2 * sin(2.0 * $w)}]
+        expr {-20.0 * log10(hypot($re, $im))}
+    }
+
+    proc response_file {name codes} {
+        set channel [open [file join $::scratch $name] w]
+        puts $channel "code step response"
+        foreach {code samples} $codes {
+            set step 0
+            foreach value $samples {
+                puts $channel [format "%d %d %.15e" $code $step $value]
+                incr step
+            }
+        }
+        close $channel
+    }
+
+    response_file response.txt [list \
+        3 [pair_response 1020 2.0 $fs 4096] \
+        7 [pair_response 1940 1.5 $fs 4096]]
+
+    test model_known {
+        set result [figures model file=response.txt table=table.txt]
+        near [dict get $result f0_c3_hz] 1020.0 1e-6 f0_c3_hz
+        near [dict get $result f0_c7_hz] 1940.0 1e-6 f0_c7_hz
+        near [dict get $result q_c3] 2.0 1e-9 q_c3
+        near [dict get $result q_c7] 1.5 1e-9 q_c7
+        near [dict get $result gain_c3_db] [pair_gain_db 1020 2.0 $fs] 1e-3 gain_c3_db
+        near [dict get $result gain_c7_db] [pair_gain_db 1940 1.5 $fs] 1e-3 gain_c7_db
+        set printed [regexp -all -inline -line {^f0_err_pct = (\S+)$} [dict get [post model file=response.txt] stdout]]
+        if {[llength $printed] != 4} {
+            error "f0_err_pct printed [expr {[llength $printed] / 2}] times"
+        }
+        near [lindex $printed 1] 2.0 1e-6 "f0_err_pct at code 3"
+        near [lindex $printed 3] -3.0 1e-6 "f0_err_pct at code 7"
+        if {[llength [split [string trim [read_text $scratch/table.txt]] \n]] != 3} {
+            error "the table has no row for each code"
+        }
+    }
+
+    test model_gain_scales {
+        response_file response_double.txt [list 3 [pair_response 1020 2.0 $fs 4096 2.0]]
+        set result [figures model file=response_double.txt]
+        near [dict get $result gain_c3_db] [expr {[pair_gain_db 1020 2.0 $fs] + 20.0 * log10(2.0)}] 1e-3 gain_c3_db
+        near [dict get $result f0_c3_hz] 1020.0 1e-6 f0_c3_hz
+    }
+
+    test model_overdamped {
+        set samples {}
+        for {set n 0} {$n < 4096} {incr n} {
+            lappend samples [expr {0.99 ** ($n + 1) - 0.97 ** ($n + 1)}]
+        }
+        response_file response_real.txt [list 0 $samples]
+        set result [figures model file=response_real.txt]
+        set w [expr {sqrt(log(0.99) * log(0.97))}]
+        near [dict get $result f0_c0_hz] [expr {$w * $fs / (2.0 * $pi)}] 1e-3 f0_c0_hz
+        near [dict get $result q_c0] [expr {-$w / (log(0.99) + log(0.97))}] 1e-5 q_c0
+        refuses {measure::resonance [lrange $samples 0 127] $fs} "a real pair where none is allowed" "*real*"
+    }
+
+    test model_refusals {
+        response_file response_short.txt [list 3 [pair_response 1020 2.0 $fs 200]]
+        response_file response_gap.txt [list 3 [lrange [pair_response 1020 2.0 $fs 4096] 0 99] \
+            3 [lrange [pair_response 1020 2.0 $fs 4096] 101 end]]
+        edit_wave response.txt response_garbled.txt {lreplace $lines 5 5 "3 4 1.0e-0.3"}
+        rejected_for "*died away*" model file=response_short.txt
+        rejected_for "*step*" model file=response_gap.txt
+        rejected_for "*line*" model file=response_garbled.txt
+        rejected_for "*cannot read*" model file=absent.txt
+    }
+
+    # model against the transistors at one code
+
+    proc transistor_wave {name f0 q level} {
+        lassign [pole_pair $f0 $q $::fs] radius angle
+        set rows {}
+        for {set n 0} {$n < 132} {incr n} {
+            set t [expr {$n * $::period}]
+            lappend rows [list $t [expr {$level + 2e-7 * $radius ** $n * cos($angle * $n + 0.3)}]]
+        }
+        write_wave $name {time iout} $rows
+    }
+
+    response_file response_c31.txt [list \
+        30 [pair_response 7000 2.0 $fs 600] \
+        31 [pair_response 8000 2.0 $fs 600]]
+    transistor_wave impulse.txt 7900 1.8 3e-8
+    set agreement_runs {model=response_c31.txt file=impulse.txt period=3.90625e-6 first=7.8125e-6
+        count=128 out=iout fs=256e3 code=31}
+
+    test agreement_known {
+        set result [figures agreement {*}$agreement_runs]
+        near [dict get $result f0_diff_pct] [expr {100.0 * (8000.0 / 7900.0 - 1.0)}] 1e-4 f0_diff_pct
+        near [dict get $result f0_transistor_hz] 7900.0 1e-6 f0_transistor_hz
+        near [dict get $result q_transistor] 1.8 1e-6 q_transistor
+        near [dict get $result q_model] 2.0 1e-6 q_model
+    }
+
+    test agreement_turned_over {
+        transistor_wave impulse_high.txt 8100 2.0 -5e-8
+        set result [figures agreement {*}[with $agreement_runs file impulse_high.txt]]
+        near [dict get $result f0_diff_pct] [expr {100.0 * (8000.0 / 8100.0 - 1.0)}] 1e-4 f0_diff_pct
+        set result [figures agreement {*}[with $agreement_runs code 30]]
+        near [dict get $result f0_diff_pct] [expr {100.0 * (7000.0 / 7900.0 - 1.0)}] 1e-4 f0_diff_pct
+    }
+
+    test agreement_refusals {
+        edit_wave impulse.txt impulse_garbled.txt {lreplace $lines 9 9 " 3.1e-05 x"}
+        rejected_for "*fewer than*" agreement {*}[with $agreement_runs code 12]
+        rejected_for "*line*" agreement {*}[with $agreement_runs file impulse_garbled.txt]
+        rejected_for "*cannot read*" agreement {*}[with $agreement_runs model absent.txt]
+        rejected_for "*disagree*" agreement {*}[with $agreement_runs fs 250e3]
+    }
+
+    # decks run under a corner's header
+
+    test spice_deck_includes {
+        write_text netlist.spice ".subckt bias vdd vss\n.ends\n.subckt OTA a b\n.ends\n"
+        set env(SIGNOFF_HEADER) $scratch/header.spice
+        set env(SIGNOFF_NETLIST) $scratch/netlist.spice
+        source [file join $root scripts spice.tcl]
+        spice::deck transfer.sp $scratch/deck.sp
+        unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+        set lines [split [read_text $scratch/deck.sp] \n]
+        if {[lindex $lines 1] ne ".include \"$scratch/header.spice\"" || [lindex $lines 2] ne ".include \"$scratch/netlist.spice\""} {
+            error "the deck opens with [lrange $lines 0 2]"
+        }
+        set included [lsearch -all -inline $lines .include*]
+        foreach expected [list $root/cells/integrator.spice $root/cells/code_drive.spice $root/benches/clocks.spice] {
+            if {".include \"$expected\"" ni $included} {
+                error "the deck does not include $expected: $included"
+            }
+        }
+        if {[lsearch -glob $included *bias.spice*] >= 0 || [lsearch -glob $included *ota.spice*] >= 0} {
+            error "the deck keeps its own copy of a cell: $included"
+        }
+    }
+
+    test spice_needs_signoff {
+        rejected_for "*SIGNOFF_HEADER*" spice deck=transfer.sp name=transfer
+        rejected_for "*missing*" spice name=transfer
+    }
+
+    # model records: tones and the late output at code 0
+
+    proc tone_samples {code size gain harmonic} {
+        set bin [expr {$code + 1}]
+        set samples {}
+        for {set n 0} {$n < $size} {incr n} {
+            set phase [expr {2.0 * $::pi * 250.0 * $bin * $n / $::fs}]
+            lappend samples [expr {5e-6 * $gain * (cos($phase + 0.2) + $harmonic * sin(3.0 * $phase))}]
+        }
+        return $samples
+    }
+
+    response_file tones.txt [list 0 [tone_samples 0 2048 1.0 0.001] 3 [tone_samples 3 2048 0.5 0.01]]
+    set settle [lrepeat 8 0.0]
+    lappend settle {*}[lrepeat 16 -1.2e-6] {*}[lrepeat 16 -1.2e-6]
+    lset settle 12 [expr {-1.2e-6 + 8e-9}]
+    lset settle 30 [expr {-1.2e-6 - 4e-9}]
+    response_file settle.txt [list 0 $settle]
+    set record_runs {tones=tones.txt settle=settle.txt amplitude=5e-6 tail=16}
+
+    test records_known {
+        set result [figures records {*}$record_runs]
+        near [dict get $result gain_c0_db] 0.0 1e-4 gain_c0_db
+        near [dict get $result gain_c3_db] [expr {20.0 * log10(0.5)}] 1e-4 gain_c3_db
+        near [dict get $result thd_c0_db] -60.0 1e-3 thd_c0_db
+        near [dict get $result thd_c3_db] -40.0 1e-3 thd_c3_db
+        near [dict get $result late_mean_ua] -1.20025 1e-6 late_mean_ua
+        near [dict get $result late_swing_na] 3.75 1e-4 late_swing_na
+        near [dict get $result earlier_swing_na] 8.25 1e-4 earlier_swing_na
+    }
+
+    test records_refusals {
+        response_file tones_cut.txt [list 3 [tone_samples 3 2000 1.0 0.01]]
+        response_file settle_code1.txt [list 1 $settle]
+        rejected_for "*whole number*" records {*}[with $record_runs tones tones_cut.txt]
+        rejected_for "*code 0*" records {*}[with $record_runs settle settle_code1.txt]
+        rejected_for "*fewer than*" records {*}[with $record_runs tail 32]
+        rejected_for "*cannot read*" records {*}[with $record_runs tones absent.txt]
+    }
+
 } finally {
     file delete -force $scratch
 }

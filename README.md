@@ -75,6 +75,8 @@ leg of ten units, which sets the input coefficient a = 0.468.
 | Trim current DAC | `cells/trim_dac.spice` |
 | Calibration engine (synthesisable SystemVerilog) | `rtl/cal_engine.sv` |
 | Real-number model of the channel | `model/biquad.sv`, nominal parameters in `tests/cases/model_nominal.params` |
+| Model parameters from block runs | `scripts/extract.tcl` with the decks `benches/model_*.sp`, `scripts/parameters.tcl` |
+| Model benches | `benches/model_impulse.sv`, `scripts/model.tcl`, `scripts/agreement.tcl` with `benches/impulse_c31.sp` |
 | Reset test and self-checking bench of the calibration logic | `tests/logic/` |
 | Flow of the calibration logic (OpenROAD-flow-scripts, sky130hd) | `flow/` |
 | Testbenches | `benches/*.sp` |
@@ -141,7 +143,9 @@ channel bench and the other blocks from their schematics. Core figures come from
 `signoff run signoff/core.toml` on the drawn core alone (extracted). The dynamic range
 is an estimate from .noise with sampled kT/C folding. The logic and flow figures come
 from `signoff sim signoff/biquad.toml logic` and `... flow` on the commit that adds the
-calibration engine; they take no transistors. Items marked missed or not built stand in
+calibration engine; they take no transistors. The model and agreement figures come from
+`signoff sim signoff/biquad.toml model` and `... agreement` at each corner on the design of
+commit 4e6975c, with the model's parameters from block runs on the extracted core. Items marked missed or not built stand in
 `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -169,7 +173,9 @@ calibration engine; they take no transistors. Items marked missed or not built s
 | Calibration logic bench, failed checks (bench logic) | 0 | 0 | | met |
 | Calibration logic after reset, unknown outputs (bench logic, Icarus) | 0 | 0 | | met |
 | Flow of the calibration logic: routing violations, setup and hold slack at ss_100C_1v40 and ff_n40C_1v95 with a 5 % derate (bench flow) | 0, at least 0 ns | 0 violations, setup 3703.7 ns, hold 0.106 ns worst | | met |
-| Centre frequency at all codes on the model, model agreement, trimmed offset | | | | not built |
+| Centre frequency at all 32 codes, model on block-run parameters (bench model) | within 5 % | +3.4 % to +4.4 % at codes 6 to 31, +45.3 % at code 0 | +147.7 % at ss_cold, code 0 | missed |
+| Model against a 128-period transistor impulse response at code 31 (bench agreement) | within 2 % | +0.08 % | +0.42 % at ff_hot | met |
+| Trimmed offset over 20 seeds (bench cal) | within 2 % | | | not built |
 
 The whole `signoff run signoff/biquad.toml` took 130 minutes of user time (20 minutes
 of wall time on 8 cores).
@@ -220,5 +226,7 @@ configuration in `signoff/`, prints `signoff/pending` and the user time of the r
 | `make test` | measurement tests, sign-off of every configuration, the pending list |
 | `make logic` | reset test and self-checking bench of the calibration logic in Icarus |
 | `make flow` | the stock OpenROAD flow on the calibration logic, into `build/flow` |
-| `make model` | compiles the model; its bench is not built yet |
+| `make model CORNER=tt` | the model bench at one corner: block runs, then the model at all 32 codes, and its table |
+| `make model-records CORNER=tt` | full-scale tones at every code and a long code-0 run on the model, into `runs/model_CORNER.txt` |
+| `make cal-run CORNER=tt` | the calibration once on transistors, the engine in Icarus through d_cosim, into `runs/cal_run_CORNER.txt` |
 | `make cal SEEDS=20` | not built yet, it stops with a message |
