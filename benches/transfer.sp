@@ -31,6 +31,11 @@ vam tout tr 0
 xrf tr fbk 0 sky130_fd_pr__res_high_po w=1 l=55
 
 .ic v(xdut.ha2)=0.168 v(xdut.hb2)=0.168
+
+* gear, because the trapezoidal rule rings from step to step on the memory nodes and moved
+* the offset a period by up to 2 nA
+.options method=gear
+
 .control
 tran 20n 78.125u
 let feedback = i(vam)

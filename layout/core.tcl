@@ -171,6 +171,16 @@ proc row {cell sequence} {
     set model [dict get [lindex $units 0] model]
     set well [string match pfet* $model]
     set tie [expr {$well ? "vdd" : "vss"}]
+
+    # a pmos row may have a well of its own, tied to the body of its devices
+    if {$well} {
+        foreach unit $units {
+            if {[dict exists $unit body]} {
+                set tie [dict get $unit body]
+                break
+            }
+        }
+    }
     foreach unit $units {
         if {[dict get $unit model] ne $model} {
             error "$cell mixes $model and [dict get $unit model]"
@@ -407,7 +417,8 @@ if {[catch {
         sampling_sources [prefixed xm_xs_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1
             xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}] \
         hold_switches {xm_xhfa ~xm_xhfb xm_xhia ~xm_xhib} \
-        hold_sources [prefixed xm_xh_ {xmt xm11 xm11 xm1 xm2 xm2 xm1
+        hold_inputs [prefixed xm_xh_ {xm1 xm2 xm2 xm1}] \
+        hold_sources [prefixed xm_xh_ {xmt xm11 xm11
             xm7 xm8 xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}]]
 
     # spines in the channel left of the rows, from the right
@@ -415,7 +426,7 @@ if {[catch {
         on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 xd2_d1 xd2_d2 xd2_d3
         xm_xa_ni xm_xb_ni va2 vb2 ha2 hb2 nb2 oab oba ofb xm_sin xm_sout xm_hout
         xm_vbn xm_vcn xm_vcp xm_xs_f1 xm_xs_f2 xm_xs_o1 xm_xs_ng xm_xs_cz
-        xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz}
+        xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz xm_xh_tail}
 
     # the hold amplifier's inputs are joined to their switches by short metal3 jumpers and have no
     # spine, because their charge is shared with the held node at every switching
@@ -427,9 +438,9 @@ if {[catch {
         dict set local $cell [row core_$cell $sequence]
     }
     lassign [dict get $spans core_hold_switches {xm_hin up}] - a0 a1
-    lassign [dict get $spans core_hold_sources {xm_hin down}] - b0 b1
+    lassign [dict get $spans core_hold_inputs {xm_hin down}] - b0 b1
     set shift [dict create hold_switches [expr {0.005 * round((($b0 + $b1 - $a0 - $a1) / 2.0 \
-        - [lindex [extent core_hold_sources] 0] + [lindex [extent core_hold_switches] 0]) / 0.005)}]]
+        - [lindex [extent core_hold_inputs] 0] + [lindex [extent core_hold_switches] 0]) / 0.005)}]]
     set pieces {}
     set origins {}
     set y 0
@@ -458,7 +469,7 @@ if {[catch {
     set taken {}
     foreach net $jumpers {
         set ends {}
-        foreach cell {core_hold_switches core_hold_sources} side {up down} {
+        foreach cell {core_hold_switches core_hold_inputs} side {up down} {
             lassign [dict get $origins $cell] ox oy
             set strap [list $net $side]
             if {![dict exists $spans $cell $strap]} {

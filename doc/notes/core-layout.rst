@@ -15,18 +15,19 @@ of the script.
 Floorplan
 ---------
 
-The devices stand in rows of one kind each, stacked from the bottom. Every row
-is closed by a ring of substrate ties (nMOS and poly resistors) or of n-well ties
-in its own n-well (pMOS), and each ring is tied to vss or vdd at both ends. Source
-and drain nets are strapped on metal2 above a row and gate nets below it. Every
-net that leaves its row, and every port, has a vertical metal3 spine in a channel
-left of the rows, which the straps reach through via2. The capacitors are led
-out on metal4 to the same channel through via3, and the ports are labelled on
-their spines.
+The devices stand in rows of one kind each, stacked from the bottom. Every row is
+closed by a ring of substrate ties (nMOS and poly resistors) or of n-well ties in
+its own n-well (pMOS), and each ring is tied to vss or vdd at both ends. The ring of
+the hold input pair is tied to its tail instead (see the note on the leak of the
+memory pair). Source and drain nets are strapped on metal2 above a row and gate nets
+below it. Every net that leaves its row, and every port, has a vertical metal3 spine
+in a channel left of the rows, which the straps reach through via2. The capacitors
+are led out on metal4 to the same channel through via3, and the ports are labelled
+on their spines.
 
 The two inputs of the hold amplifier, ``xm_hin`` and ``xm_hfb``, have no spine,
 because the charge on each is shared with the held node at every switching.
-Their four switches stand in a row of their own under the hold sources, shifted
+Their four switches stand in a row of their own under the hold input pair, shifted
 right so that the source and drain strap of each input lies under the gate strap
 of its half of the input pair, and a short metal3 jumper joins the two. The long
 wires of these switches are on their other terminals, the hold capacitors' nets
@@ -45,7 +46,8 @@ cascodes                    lvt nMOS cascodes of both amplifiers
 zeros                       nulling resistors of both amplifiers
 sampling sources            lvt pMOS bias, tail, input pair, mirror and output source
 hold input switches         the four switches of the hold amplifier's inputs
-hold sources                the same pMOS devices of the hold amplifier
+hold input pair             lvt pMOS input pair of the hold amplifier, well on its tail
+hold sources                tail, mirror and output source of the hold amplifier
 Miller capacitors           right of the rows
 hold capacitors             column right of the Miller capacitors, above the ladder
 =========================== ===================================================

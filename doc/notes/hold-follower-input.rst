@@ -44,3 +44,6 @@ The pair is 12/1.5. With the class-A outputs the same bench gives a leak of -0.0
 period at tt, +0.05 % at ff_hot and -0.24 % at ss_cold. The balance does not track the
 corners, and at ss_cold the vx buffer also drifts by 60 to 100 uV within a phase after
 the ladder currents are dumped into it.
+
+The pair is now 24/3 and sits in a well of its own on the tail (see the note on the leak
+of the memory pair).
