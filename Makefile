@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal cal-run model model-records clean
+.PHONY: all netlist core sim psr code0 readout crossings test measure-tests signoff pending layout logic flow cal cal-run model model-records datasheet clean
 
 all: netlist
 
@@ -105,6 +105,11 @@ model-records:
 	  tclsh scripts/records.tcl tones=$(MODEL_DIR)/tones.txt settle=$(MODEL_DIR)/settle.txt amplitude=5e-6; } > runs/model_$(CORNER).txt
 	cat runs/model_$(CORNER).txt
 
+
+# plots of the datasheet from the last whole run of signoff/biquad.toml
+datasheet:
+	mkdir -p build/datasheet
+	tclsh scripts/datasheet.tcl spec=build/signoff/biquad/spec out=doc work=build/datasheet
 
 # the calibration once on transistors, the engine in Icarus through d_cosim
 build/cal/cal_cosim.vvp: rtl/cal_engine.sv benches/cal_cosim.sv

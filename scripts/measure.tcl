@@ -262,6 +262,27 @@ proc measure::amplitude {samples bin} {
     expr {2.0 * [magnitude $samples $bin] / $size}
 }
 
+# gain of a sampled response at a frequency, its sum of h(n) exp(-j 2 pi f n / fs)
+proc measure::response_gain {response f fs} {
+    variable pi
+    if {[llength $response] == 0} {
+        error "no samples for the response"
+    }
+    if {!($f >= 0 && 2.0 * $f <= $fs)} {
+        error "frequency $f is outside 0 to fs/2"
+    }
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach h $response {
+        set phase [expr {2.0 * $pi * $f * $n / $fs}]
+        set re [expr {$re + $h * cos($phase)}]
+        set im [expr {$im - $h * sin($phase)}]
+        incr n
+    }
+    expr {hypot($re, $im)}
+}
+
 proc measure::db10 {ratio what} {
     if {!($ratio > 0) || ![finite $ratio]} {
         error "$what has no finite level in dB (ratio $ratio)"

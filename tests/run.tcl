@@ -253,6 +253,24 @@ try {
         return $samples
     }
 
+    test response_gain_of_a_pole {
+        # h(n) = 0.9^n has the gain 1 / |1 - 0.9 exp(-jw)|: 10 at dc, 1/1.9 at fs/2
+        set response {}
+        for {set n 0} {$n < 400} {incr n} {
+            lappend response [expr {0.9 ** $n}]
+        }
+        near [measure::response_gain $response 0.0 256e3] 10.0 1e-6 "gain at dc"
+        near [measure::response_gain $response 128e3 256e3] [expr {1.0 / 1.9}] 1e-6 "gain at fs/2"
+        set w [expr {2.0 * $::pi * 8e3 / 256e3}]
+        near [measure::response_gain $response 8e3 256e3] \
+            [expr {1.0 / hypot(1.0 - 0.9 * cos($w), 0.9 * sin($w))}] 1e-6 "gain at 8 kHz"
+        near [measure::response_gain [lmap h $response {expr {-2.0 * $h}}] 8e3 256e3] \
+            [expr {2.0 / hypot(1.0 - 0.9 * cos($w), 0.9 * sin($w))}] 1e-6 "gain of -2 h"
+        refuses {measure::response_gain {} 8e3 256e3} "no samples"
+        refuses {measure::response_gain $response 130e3 256e3} "above fs/2"
+        refuses {measure::response_gain $response -1.0 256e3} "negative frequency"
+    }
+
     test thd_unequal_harmonics {
         set samples [harmonic_tone 128 4 {1 1.0 2 0.01 3 0.003 5 0.002}]
         near [measure::thd_db $samples 4 15] [expr {10.0 * log10(1.13e-4)}] 1e-6 "thd to 15"
