@@ -33,7 +33,7 @@ vin src iin 0
 vrg rg 0 1.2
 vrs rs 0 0.17
 vrd rd 0 pwl(0 0 335.9375u 0.5)
-xreplica rd rg rs 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xreplica rd rg rs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * gear at steps of at most 30 ns, because the trapezoidal rule rings in the copy currents
 * and its figures moved with the step

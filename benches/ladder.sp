@@ -48,7 +48,7 @@ vafw ofa rfw 0
 xrfw rfw gfw 0 sky130_fd_pr__res_high_po w=1 l=55
 
 * damping path, a series unit and a ladder behind two switches in series
-xdsr tdp vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xdsr tdp vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdp dtop odp vx on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg 0 divider
 xsdpa odp hi odq 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdpb odq hi gdp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,16 +69,16 @@ xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src in 0
 xin in oin vx on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg 0 divider
 xsin oin gin vx hi lo 0 steer
-xsh1 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh2 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh3 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh4 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh5 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh6 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh7 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh8 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh9 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh10 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh1 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh2 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh3 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh4 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh5 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh6 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh7 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh8 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh9 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh10 in vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xwin gin 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xtin vdd 0 vx gin oia ib4 ota
 vain oia rin 0

@@ -20,10 +20,10 @@ xso1 o1 vdd v1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 xtr1 v1 vdd h1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xch1 h1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xsw1 n1 vdd ni1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi1 ni1 vg v1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
-xcp1 vs vg c1 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xmi1 ni1 vg v1 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xcp1 vs vg c1 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcs1 c1 vdd n1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld1 vs vg n1 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld1 vs vg n1 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xwv1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 l1 s1 n1a 1meg
 c1 inj n1a 1
@@ -36,20 +36,20 @@ xsf2 v2 vdd f2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xso2 o2 vdd v2 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rh2 h2 vx 1e9
 xch2 h2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcp2 v2 vg c2 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcp2 v2 vg c2 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcs2 c2 vdd vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcq2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
-xld2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xcq2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld2 v2 vg vx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xwv2 v2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 l2 f2 f2a 1meg
 c2 inj f2a 1
 
 * vx buffer: ladder dumps and switch junctions on its output
 x3 vdd 0 vxr v3a v3 b3 ota
-xld3a v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xld3b v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xld3c v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xld3d v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld3a v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld3b v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld3c v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xld3d v3 vg vs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcl3 v3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 l3 v3 v3a 1meg
 c3 inj v3a 1
@@ -59,7 +59,7 @@ x4 vdd 0 vx q4a co4 b4 ota
 xr4 co4 s4 0 sky130_fd_pr__res_high_po w=0.35 l=401
 xc4 q4 s4 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 rdc4 co4 q4 1e12 noisy=0
-xcp4 vs vg c4 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcp4 vs vg c4 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcs4 c4 vdd s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 l4 q4 q4a 1meg
 c4 inj q4a 1

@@ -22,7 +22,7 @@ lbreak sin nl 1e-9
 cinj inj nl 1
 xso out vdd v vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw n vdd ni vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xtr v vdd h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xch h vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -39,7 +39,7 @@ xso out vdd v vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 rfreeze h vx 1e9 noisy=0
 xch h vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xwv v vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcp v vg c vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcp v vg c vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcs c vdd target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends holder
 
@@ -53,13 +53,13 @@ xst out vdd target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xsa1 na1 ha1 va1 vx vg ib0 inj bn0 cn0 cp0 vdd 0 sampler
 xha1 na1 vx vg ib0 bn0 cn0 cp0 vdd 0 holder
 xina1 ina1 na1 vx vg vdd 0 delivery
-xsha1 ina1 vg vx 0 sky130_fd_pr__nfet_01v8 w=12.5 l=10.3 ad=3.63 as=3.63 pd=25.58 ps=25.58
+xsha1 ina1 vg vx 0 sky130_fd_pr__nfet_01v8 w=12.5 l=10.45 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xfba1 vx na1 vx vg vdd 0 delivery
 
 * b1: copy of a1, damping from its own output through a series unit
 xsb1 nb1 hb1 vb1 vx vg ib2 inj bn2 cn2 cp2 vdd 0 sampler
 xhb1 nb1 vx vg ib2 bn2 cn2 cp2 vdd 0 holder
-xdsb1 vb1 vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xdsb1 vb1 vg dtop 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdpb1 dtop nb1 vx vg vdd 0 delivery
 
 * a2: copy of b2, forward ladder
@@ -74,8 +74,8 @@ xhb2 nb2 vx vg ib6 bn6 cn6 cp6 vdd 0 holder
 * conductance of the memory device at vx
 bgp gp 0 v=v(vx)+1m
 bgm gm 0 v=v(vx)-1m
-xgp gp vg gpx 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
-xgm gm vg gmx 0 sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xgp gp vg gpx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xgm gm vg gmx 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 vgp gpx vx 0
 vgm gmx vx 0
 

@@ -3,7 +3,12 @@
 * input device, one unit of the mirror
 * the always-on switch copies the drop of the steering switch in front of every copy device
 xsmi n vdd ni vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78 ; imax 12.5 uA at vg
+
+* the input device and every copy are five fingers of a ladder unit's width, so that k is set by
+* the lengths in one model bin at every corner
+* the units are 1.5 % longer than 10/(5 k), because the drop across xsmi enters the memory device
+* and not the ladders
+xmi ni vg v vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; imax 12.4 uA at vg
 
 * track, opens before the sampling amplifier lets go of v
 xsvh v track h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps its pole with ch above 20 MHz
@@ -77,12 +82,12 @@ xm sum va1 ha1 nb1 vb1 hb1 vxb vg ib phi1 phi2d phi1e phi2 phi2 phi1 vdd vss pai
 
 * a1 copies: to b1, to the output
 * a copy floats outside its target phase, so the amplifier carries no dumped current
-xcab va1 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcab va1 vg oab vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsab oab phi2 nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcout va1 vg iout vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcout va1 vg iout vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * b1 copy into a1
-xcba vb1 vg oba vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcba vb1 vg oba vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsba oba phi1 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * forward ladder on a1, into a2 in phase 2
@@ -93,19 +98,19 @@ xsfw ofw fwd vxb phi2 phi1 vss steer
 * the ladder takes 1/11 of iin, which sets the input coefficient a = 0.468 for unity gain at 8 kHz
 xin in oin vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsin oin sum vxb phi1 phi2 vss steer
-xsh1 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh2 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh3 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh4 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh5 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh6 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh7 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh8 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh9 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xsh10 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh1 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh2 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh3 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh4 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh5 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh6 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh7 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh8 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh9 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xsh10 in vg vxb vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * damping on b1 own node, a series unit halves the ladder
-xdsr vb1 vg dtop vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xdsr vb1 vg dtop vss sky130_fd_pr__nfet_01v8 w=1.25 l=10.45 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xdp dtop odp vxb on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vss divider
 xsdpa odp tstb odq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdpb odq phi2 nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -128,11 +133,11 @@ xti tst tstb vdd vss inverter
 xm sum va2 ha2 nb2 vb2 hb2 vxb vg ib phi2d phi1 phi2 phi1e phi1 phi2 vdd vss pair
 
 * a2 copy into b2
-xcab va2 vg oab vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcab va2 vg oab vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsab oab phi1 nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * b2 copy into a2
-xcba vb2 vg oba vss sky130_fd_pr__nfet_01v8 w=5.6 l=10 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xcba vb2 vg oba vss sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsba oba phi2 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * resonator feedback ladder on b2 while it tracks, into a1 in phase 1

@@ -119,22 +119,16 @@ proc unit {model w l} {
 }
 
 # row of devices of one kind in a ring of substrate ties, or of n-well ties in an n-well
-# sequence: schematic device names, each entry one finger of equal width, ~ puts the source on the
-# left, dummy at either end
+# sequence: schematic device names, each entry one finger of equal width (w times m over the entries),
+# ~ puts the source on the left, dummy at either end
 # source and drain nets get a metal2 strap above the row and gate nets one below, except a net of
 # exactly two facing terminals of two devices, which is joined in metal1
 # returns the pieces of metal that the spines reach, {net layer y x}, in the row's coordinates, and
 # keeps each strap as {y x0 x1} in spans under the cell and {net up} or {net down}
 proc row {cell sequence} {
-    global devices uses placed spans strap_pitch strap_width
+    global devices uses placed spans strap_pitch strap_width fingers
 
     # units
-    set fingers {}
-    foreach entry $sequence {
-        if {$entry ne "dummy"} {
-            dict incr fingers [string trimleft $entry ~]
-        }
-    }
     set units {}
     foreach entry $sequence {
         if {$entry eq "dummy"} {
@@ -153,7 +147,8 @@ proc row {cell sequence} {
         if {[string index $entry 0] eq "~"} {
             lassign [list $right $left] left right
         }
-        set w [format %g [expr {[dict get $device w] / double([dict get $fingers $name])}]]
+        set multiplier [expr {[dict exists $device m] ? [dict get $device m] : 1}]
+        set w [format %g [expr {[dict get $device w] * $multiplier / double([dict get $fingers $name])}]]
         lappend units [dict create name $name model $model left $left gate $gate right $right body $body \
             geometry [unit $model $w [dict get $device l]]]
         dict incr placed $name
@@ -405,7 +400,10 @@ if {[catch {
     set sinks [concat {xm3 xm4 xm4 xm3} [lrepeat 9 xm12]]
     set rows [list \
         ladder [divider xfb_] \
-        memory {dummy xm_xa_xmi xm_xb_xmi xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi dummy} \
+        memory {dummy xm_xa_xmi xm_xb_xmi xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi
+            xm_xa_xmi xm_xb_xmi dummy} \
+        memory_upper {dummy xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi xm_xa_xmi xm_xb_xmi
+            xcab xcba dummy} \
         switches {xm_xa_xsmi xm_xa_xsvh xm_xsoa xm_xhoa xm_xhoa xm_xsna
             xm_xsnb xm_xhob xm_xhob xm_xsob xm_xb_xsvh xm_xb_xsmi} \
         steering {xsba xsab xsfbc xsfba xsfbb xsfbd xti_xn xd2_xn4 xd2_xn3 xd2_xn2 xd2_xn1} \
@@ -431,6 +429,16 @@ if {[catch {
     # the hold amplifier's inputs are joined to their switches by short metal3 jumpers and have no
     # spine, because their charge is shared with the held node at every switching
     set jumpers {xm_hin xm_hfb}
+
+    # fingers of every device over all rows, because the memory array takes two
+    set fingers {}
+    foreach {cell sequence} $rows {
+        foreach entry $sequence {
+            if {$entry ne "dummy"} {
+                dict incr fingers [string trimleft $entry ~]
+            }
+        }
+    }
 
     # rows, the hold switches under the gates of the hold input pair
     set local {}

@@ -37,7 +37,7 @@ ha2 and hb2 and the memory nodes va2 and vb2.
 Group                       Contents
 =========================== ===================================================
 ladder                      feedback divider, 26 units and a dummy at each end
-memory                      memory devices of A2 and B2 and their copies
+memory                      memory devices of A2 and B2 and their copies, two rows
 switches                    memory, sampling and hold output switches
 steering                    copy and feedback switches, delay and inverter nMOS
 logic                       delay and inverter pMOS
@@ -52,22 +52,26 @@ Miller capacitors           right of the rows
 hold capacitors             column right of the Miller capacitors, above the ladder
 =========================== ===================================================
 
-The cell is 361.15 um by 222.78 um (80,457 um2), a quarter of it the two hold
+The cell is 362.15 um by 222.78 um (80,680 um2), a quarter of it the two hold
 capacitors. The ladder and the channel set the width, the hold capacitors the
 height.
 
 Matching
 --------
 
-The memory array is the row D A B a b b a B A D, with A the memory device of A2,
-B that of B2, a the copy of A2 (xcab) and b the copy of B2 (xcba). Each device is
-split into two fingers of half its width, the right half mirrored, and the
-dummies are tied to vss. The divider units stand in one row with a dummy at each
+The memory array takes two rows, D A B a b b a B A A B D under
+D a b b a B A A B a b D, with A the memory device of A2, B that of B2, a the copy
+of A2 (xcab) and b the copy of B2 (xcba). Each device is five fingers of a ladder
+unit's width (``m=5`` in the cells), some of them mirrored, and the dummies are
+tied to vss. The fingers must keep the unit's width, because the kit's model
+takes its parameters from the width of a finger (see the note on the memory
+devices in the ladder unit's model bin). The divider units stand in one row with a dummy at each
 end. The input pair of the sampling amplifier is interdigitated ABBAABBA, four
 fingers a device, and that of the hold amplifier ABBA, two fingers a device,
 every finger in the same orientation. The sink pair (ABBA) and the pMOS cascode
 pair (ABBAABBA) of each amplifier are interdigitated too. A finger's width is the
-device's width in the reference divided by its number of fingers.
+device's width times its multiplier ``m`` in the reference, divided by its number
+of fingers over all rows.
 
 Traps
 -----
@@ -97,7 +101,8 @@ All figures are of the extracted layout. They come from
 ``signoff run signoff/core.toml --only drc,lvs,pex -j 1`` after ``make layout``,
 and the wiring of a net is the sum of the capacitors that touch it in
 ``build/signoff/core/netlists/core.spice``. DRC found no violation in the kit's
-KLayout deck or in Magic's full rules, and LVS matched 106 devices and 22 ports.
+KLayout deck or in Magic's full rules, and LVS matched 106 devices and 22 ports
+(120 devices with the memory array of five fingers a device).
 DRC took 23 s, LVS 4 s and extraction 3 s, and ``make layout`` 2.0 s.
 
 Magic extracts 4091 fF of wiring capacitance. It counts metal4 over metal3 inside

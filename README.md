@@ -52,7 +52,7 @@ with one net inversion:
 
 The coefficient alpha = k (code + 1)/32 comes from MOSFET-only R-2R ladders and
 the ratio k = 0.194 of a ladder unit's conductance to the memory device's
-(units w=1.25, l=10.3, memory device w=5.6, l=10), so the centre frequency is
+(units w=1.25, l=10.45, memory device five fingers of w=1.25, l=10), so the centre frequency is
 linear in the code and depends on no capacitor. The input ladder is driven by a current and shares it with a shunt
 leg of ten units, which sets the input coefficient a = 0.468.
 
