@@ -192,3 +192,30 @@ specification's SM integrator. The findings and what was done:
        at codes 15 and 31 at every corner; the rows of integrator 2 and integrator 1 at
        code 0 at ss_cold stay open. See the note on the coefficient rows.
      - benches ``coef_c0``, ``coef_c15``, ``coef_c31``
+   * - The positive input of the hold amplifier is switched between the two hold
+       capacitors, and its gate charge, taken at the other memory's level, is shared with
+       the capacitor that it starts to follow. The states of A and B lie on opposite sides
+       of vx, so every held voltage moves towards vx by a fraction of the state, 0.6 to
+       0.7 % a period.
+     - blocks the leak rows, lowers the gain at ss_cold
+     - The hold input pair sits in an n-well of its own tied to the tail, and the first
+       stage of the hold amplifier was rebalanced for the lower tail. The core leaks
+       0.16 % at tt, 0.49 % at ss_cold and -0.21 % at ff_hot (extracted, transfer bench
+       with gear, commit 03716ea), against 0.50, 0.87 and 0.29 % before. Not met; see the
+       note on the leak of the memory pair.
+     - bench ``transfer``
+   * - The memory device (one finger of 5.6/10 in the schematic, two of 2.8/10 in the
+       layout) and the ladder unit (1.25/10.3) lie in different bins of the kit's model,
+       whose corner values differ, so k moved by up to 4 % between schematic, layout and
+       corners, and the coefficient bench read integrator 2 through a replica of the wrong
+       bin.
+     - blocks the coefficient rows of integrator 2 and the centre frequency at code 11
+     - The memory devices and every copy are five fingers of 1.25/10, the ladder units
+       1.25/10.45, and every replica in the benches follows. See the note on the memory
+       devices in the ladder unit's model bin.
+     - benches ``coef_c*``, ``impulse_c11``, ``model``, ``agreement``
+   * - The transfer bench integrated with the trapezoidal rule, which rings from step to
+       step on the memory nodes and moved the offset a period by up to 2 nA.
+     - hid a miss of the core offset row at tt
+     - The bench integrates with gear, which agrees with itself between 20 and 10 ns.
+     - bench ``transfer``

@@ -112,5 +112,7 @@ and Q reads 1.66, and that part is not analysed yet.
 
 The first integrator reads -0.50 % at tt and -1.32 % at ff_hot with the longer units,
 against -0.52 % at tt before (-0.61 % at ff_hot in the corner run of commit e9ced15).
-The bias is unchanged, so the supply current is unchanged. The gate area on vg grows by
-about 12 % for every memory device and copy.
+The gate area on vg grows by about 12 % for every memory device and copy. In the
+schematic cells the five fingers are one instance with m=5, so they take one mismatch
+draw between them, which overstates their mismatch by the square root of five. The
+mismatch rows run on the extracted core, where each finger is a device of its own.
