@@ -69,7 +69,9 @@ measure::run {
         if {[llength $response] < $count} {
             error "code $code has [llength $response] samples, fewer than $count"
         }
-        set fit [measure::resonance [lrange $response $skip [expr {$count - 1}]] $fs 0 1]
+        if {[catch {measure::resonance [lrange $response $skip [expr {$count - 1}]] $fs 0 1} fit]} {
+            error "code $code: $fit"
+        }
         set f0 [dict get $fit f0]
         set q [dict get $fit q]
 
