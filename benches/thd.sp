@@ -21,7 +21,7 @@ vin src iin 0
 
 .control
 save i(vam)
-tran 20n 1.125m 0 30n
+tran 20n 1.125m 0 50n
 let iout = -i(vam)
 linearize iout
 set wr_singlescale

@@ -61,7 +61,12 @@ measure::run {
     set curves {}
     foreach corner $corners {
         set rows {}
-        set channel [open [file join $spec model $corner table.txt]]
+        set name [file join $spec model $corner table.txt]
+        if {![file exists $name]} {
+            puts "datasheet.tcl: no model table at $corner, the corner is left out of the f0 plot"
+            continue
+        }
+        set channel [open $name]
         gets $channel header
         if {[lrange $header 0 2] ne {code f0_hz err_pct}} {
             error "the model table at $corner starts with \"$header\""
@@ -76,6 +81,9 @@ measure::run {
         }
         data [file join $work f0_$corner.txt] $rows
         lappend curves "'[file join $work f0_$corner.txt]' with linespoints title '$corner'"
+    }
+    if {[llength $curves] == 0} {
+        error "no model table at any corner"
     }
     plot [join [list \
         "set output '[file join $out model_f0_error.png]'" \

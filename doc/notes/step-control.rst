@@ -23,7 +23,7 @@ supply current 2 % high (idd at tt, schematic of commit 4ef0352).
 Bench          Method                              Largest step  Saved vectors
 =============  ==================================  ============  ==============
 bandpass       gear, chgtol=1e-13                  50 ns         i(vam), i(vin)
-thd            gear, chgtol=1e-13                  30 ns         i(vam)
+thd            gear, chgtol=1e-13                  50 ns         i(vam)
 psr            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vam)
 impulse_c11    gear, chgtol=1e-13                  50 ns         i(vam)
 idd            trapezoidal, chgtol=1e-13 trtol=40  50 ns         i(vdd)
@@ -69,6 +69,13 @@ and its bench (coef_c31 at tt, schematic of commit 4ef0352) int2_err_pct read 25
 24.5 % with gear at 20 and 10 ns. The trapezoidal figures scatter by up to nine points,
 while gear agrees with itself within 0.1 point, so the coefficient benches need a
 converged setting before they are made cheaper.
+
+The thd bench took a largest step of 30 ns until the model and agreement benches came in
+and the time of the whole run had to come down. At 50 ns it read -52.28, -35.63 and
+-54.68 dB at tt, ss_cold and ff_hot, against -52.01, -35.61 and -54.67 dB at 30 ns
+(signoff run of commit 2a5e894, extracted core, and copies of its thd decks with the
+largest step changed), and took about 370 to 420 s of user time a corner instead of
+about 520 to 580 s of wall time on a loaded machine.
 
 Truncation tolerance
 --------------------

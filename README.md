@@ -9,9 +9,9 @@ blocks, an xschem top, ngspice testbenches and Tcl measurements.
 
 The whole channel runs on transistors at the three corners of the specification.
 Its core, integrator 2, is drawn, clean in DRC and LVS, judged extracted on its own,
-and simulated extracted in every channel bench. The real-number model,
-the calibration logic and several rows are not done yet; everything that is missed or
-not built is listed in `signoff/pending`.
+and simulated extracted in every channel bench. A real-number model takes its
+parameters from block runs, and a synthesisable engine calibrates the output offset.
+Everything that is missed or not built is listed in `signoff/pending`.
 
 ## How it works
 
@@ -136,55 +136,33 @@ of either sign and a user code of 0.
 
 ## Results
 
-Channel figures come from one `signoff run signoff/biquad.toml` over the three corners
-of the specification, tt (1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and ff_hot
-(1.8 V, 70 C, passives low), at commit 4e6975c, with the drawn core extracted in every
-channel bench and the other blocks from their schematics. Core figures come from
-`signoff run signoff/core.toml` on the drawn core alone (extracted). The dynamic range
-is an estimate from .noise with sampled kT/C folding. The logic and flow figures come
-from `signoff sim signoff/biquad.toml logic` and `... flow` on the commit that adds the
-calibration engine; they take no transistors. The model and agreement figures come from
-`signoff sim signoff/biquad.toml model` and `... agreement` at each corner on the design of
-commit 4e6975c, with the model's parameters from block runs on the extracted core. Items marked missed or not built stand in
-`signoff/pending`.
+Every row of the specification at every corner, with the source of each figure, is in
+the datasheet, `doc/datasheet.rst`. Its channel figures come from one
+`signoff run signoff/biquad.toml` at commit 2a5e894 over tt (1.6 V, 27 C), ss_cold
+(1.4 V, 0 C, passives high) and ff_hot (1.8 V, 70 C, passives low), with the drawn core
+extracted in every channel bench and the other blocks from their schematics; model figures
+come from the model with parameters from block runs at the same corner. The dynamic range
+is an estimate from .noise with sampled kT/C folding. In short:
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Pass-band gain at 8 kHz, code 31 (bench bandpass) | -1 to +1 dB | -0.74 dB | -1.94 dB at ss_cold | missed at ss_cold |
-| Gain at 2 kHz, code 31 (bench bandpass) | -20 to -15 dB | -18.51 dB | -19.08 dB at ff_hot | met |
-| THD, 8 kHz at 70 % of full scale (bench thd) | at most -46 dB | -51.5 dB | -36.0 dB at ss_cold | missed at ss_cold |
-| Supply ripple at the output (bench psr) | at most -40 dBFS | -66.1 dBFS | -57.2 dBFS at ss_cold | met |
-| Supply current (bench idd) | at most 160 uA at tt | 156.0 uA | | met |
-| Phase margin, every amplifier loop (bench loop) | at least 60 deg | | 75.1 deg | met |
-| Gain margin, every amplifier loop (bench loop) | at least 10 dB | | 11.7 dB | met |
-| Reference start-up (bench startup) | at most 100 us | 5.95 us | 6.95 us at ss_cold | met |
-| Integrator 1 coefficient at codes 0, 15, 31 (benches coef_c0, coef_c15, coef_c31) | within 3 % | -1.08 % to -0.52 % | -4.71 % at ss_cold, code 0 | met at codes 15 and 31, missed at code 0 at ss_cold |
-| Integrator 2 coefficient at codes 0, 15, 31 (same benches) | within 3 % | -6.7 % to +4.4 % | -20.3 % at ff_hot, code 0 | missed |
-| Dynamic range, estimate (bench noise) | at least 60 dB | 39.4 dB | 38.0 dB at ss_cold | missed |
-| Centre frequency at code 11, pole-pair fit (bench impulse_c11, project row) | within 5 % | +3.60 % | +6.56 % at ff_hot | met at tt and ss_cold |
-| Divider ratio at codes 0, 11, 15, 31 (bench ladder, project rows) | within 1 % | -0.19 % worst | -0.27 % at ss_cold | met |
-| Divider ratio under mismatch, codes 0 and 31, 20 samples (bench ladder) | within 2 % | -0.58 % worst | | met |
-| Comparator offset, 20 samples (bench comparator_offset) | within 10 mV | +6.5 mV worst | | met |
-| Trim DAC steps, 20 samples (bench dac_steps) | 25 to 75 nA | 45.8 to 56.6 nA | | met |
-| Memory pair offset and leak a period, 10 samples (bench transfer, extracted core) | 0.6 nA, 0.02 % | -14.0 nA, +4.15 % worst | | missed |
-| Core leak a period (bench transfer, extracted core) | within 0.02 % | +0.50 % | +0.87 % at ss_cold | missed |
-| Core offset a period (bench transfer, extracted core) | within 0.6 nA | +0.34 nA | +3.12 nA at ff_hot | missed |
-| Core DRC, LVS (signoff/core.toml, drawn core, 79,744 um2) | clean, match | | | met |
-| Calibration logic bench, failed checks (bench logic) | 0 | 0 | | met |
-| Calibration logic after reset, unknown outputs (bench logic, Icarus) | 0 | 0 | | met |
-| Flow of the calibration logic: routing violations, setup and hold slack at ss_100C_1v40 and ff_n40C_1v95 with a 5 % derate (bench flow) | 0, at least 0 ns | 0 violations, setup 3703.7 ns, hold 0.106 ns worst | | met |
-| Centre frequency at all 32 codes, model on block-run parameters (bench model) | within 5 % | +3.4 % to +4.4 % at codes 6 to 31, +45.3 % at code 0 | +147.7 % at ss_cold, code 0 | missed |
-| Model against a 128-period transistor impulse response at code 31 (bench agreement) | within 2 % | +0.08 % | +0.42 % at ff_hot | met |
-| Trimmed offset over 20 seeds (bench cal) | within 2 % | | | not built |
+| Pass-band gain at 8 kHz, code 31 | -1 to +1 dB | +0.02 dB | -1.56 dB at ss_cold | missed at ss_cold |
+| Gain at 2 kHz, code 31 | -20 to -15 dB | -18.03 dB | -18.16 dB at ss_cold | met |
+| THD, 8 kHz at 70 % of full scale | at most -46 dB | -52.0 dB | -35.6 dB at ss_cold | missed at ss_cold |
+| Supply ripple at the output | at most -40 dBFS | -67.6 dBFS | -58.3 dBFS at ss_cold | met |
+| Supply current | at most 160 uA at tt | 156.1 uA | | met |
+| Dynamic range, estimate | at least 60 dB | 39.3 dB | 38.4 dB at ss_cold | missed |
+| Coefficients at codes 15 and 31, both integrators | within 3 % | -0.53 to +0.20 % | -2.02 % at ff_hot | met |
+| Coefficients at code 0 | within 3 % | -11.1 % (integrator 2) | -17.1 % at ff_hot | missed |
+| Centre frequency at all 32 codes (model) | within 5 % | +6.8 % at code 0 | no value at ff_hot (growing poles) | missed |
+| Model against transistors at code 31 | within 2 % | +0.09 % | +0.40 % at ss_cold | met |
+| Stability of every amplifier loop | 60 deg, 10 dB | | 75.1 deg, 11.6 dB | met |
+| Core leak and offset a period (extracted) | 0.02 %, 0.6 nA | +0.17 %, +1.95 nA | +0.51 % at ss_cold | missed |
+| Calibration logic, reset test, flow | 0 failures, 0 unknown, no violation or negative slack | met | | met |
+| Trimmed offset over 20 seeds (cal) | within 2 % | | | not built |
 
-The whole `signoff run signoff/biquad.toml` took 130 minutes of user time (20 minutes
+The whole `signoff run signoff/biquad.toml` took 153 minutes of user time (24 minutes
 of wall time on 8 cores).
-
-![iout samples of the bandpass bench](doc/bandpass_tt.png)
-
-The 128 samples of iout that the bandpass bench analyses, at tt, from the schematic,
-made by `scripts/plot.tcl` (gnuplot) from a run's `wave.txt` of the first landed
-memory; it is not yet redrawn for the present one.
 
 ![drawn core](doc/core_layout.png)
 
@@ -202,7 +180,7 @@ on the same commit (`runs/crossings.txt`, schematic); every block works at every
 The project needs the sign-off tool `signoff` on the path, with ngspice, xschem,
 Magic, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (Yosys
 with read_slang), a Python with the klayout module (`PYTHON_EXE`) and the sky130A PDK
-under `PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. While rows are
+under `PDK_ROOT`. `make datasheet` also needs gnuplot. Only a run that ends in `SIGNOFF PASS` is signed off. While rows are
 missed or parts are not built, `signoff run` ends in `SIGNOFF OPEN` and every open
 item stands in `signoff/pending` with its figure or reason.
 
@@ -228,5 +206,6 @@ configuration in `signoff/`, prints `signoff/pending` and the user time of the r
 | `make flow` | the stock OpenROAD flow on the calibration logic, into `build/flow` |
 | `make model CORNER=tt` | the model bench at one corner: block runs, then the model at all 32 codes, and its table |
 | `make model-records CORNER=tt` | full-scale tones at every code and a long code-0 run on the model, into `runs/model_CORNER.txt` |
+| `make datasheet` | the plots of `doc/datasheet.rst` from the last whole run of `signoff/biquad.toml` (gnuplot) |
 | `make cal-run CORNER=tt` | the calibration once on transistors, the engine in Icarus through d_cosim, into `runs/cal_run_CORNER.txt` |
 | `make cal SEEDS=20` | not built yet, it stops with a message |
