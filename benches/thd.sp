@@ -15,8 +15,8 @@ xrs src vx 0 sky130_fd_pr__res_high_po w=0.35 l=1085
 xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
-* the harmonics are a few nA, and 50 ns steps or the trapezoidal rule move them by tenths of
-* a dB, so this bench takes gear and steps of at most 30 ns
+* the harmonics are a few nA and the trapezoidal rule rings, so this bench takes gear; steps of
+* at most 50 ns read up to 0.3 dB lower than 30 ns, which the time of the whole run allows
 .options method=gear chgtol=1e-13
 
 .control
