@@ -118,9 +118,10 @@ build/cal/cal_cosim.vvp: rtl/cal_engine.sv benches/cal_cosim.sv
 
 cal-run: netlist layout build/cal/cal_cosim.vvp
 	mkdir -p runs
+	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
 	/usr/bin/time -f "user time %U s, wall time %e s" -o build/cal/time.txt \
 	  $(SIGNOFF) sim runs/records.toml cal_run --corner $(CORNER) --out build/signoff/records > build/cal/sim.txt; \
-	  status=$$?; { echo "cal_run at $(CORNER), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), extracted core"; \
+	  status=$$?; { echo "cal_run at $(CORNER), commit $$commit, extracted core"; \
 	  cat build/cal/sim.txt build/cal/time.txt; } > runs/cal_run_$(CORNER).txt; \
 	  grep -h "^strobe\|^trim_found\|^done_at\|^offset_after_na" build/signoff/records/spec/cal_run/$(CORNER)/run.log >> runs/cal_run_$(CORNER).txt; \
 	  cat runs/cal_run_$(CORNER).txt; exit $$status
