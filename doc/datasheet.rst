@@ -127,6 +127,14 @@ sinks current. A search takes 453 periods (1.77 ms). The residual lies within on
 below zero, plus the comparator offset referred to the output (10 mV across 400 kohm is
 25 nA).
 
+The calibration was run once on transistors at tt, with the engine in Icarus through
+ngspice's d_cosim driving the whole channel with the extracted core from power-up
+(``make cal-run``, record ``runs/cal_run_tt.txt``, design of commit d923df0). The engine
+kept bit 4 and cleared the others, so it found trim 16. The transimpedance stage read
++11.3 mV at trim 16 and -3.3 mV at trim 17, and the output offset at code 31 after the
+search was -23.3 nA (-0.47 % of full scale), the same as before trim. The run took 1463 s
+of user time.
+
 Results
 -------
 
