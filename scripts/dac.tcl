@@ -5,21 +5,9 @@ measure::run {
     set first [measure::real [dict get $options first] first]
     set interval [measure::positive [dict get $options interval] interval]
 
-    set table [measure::read_table [dict get $options file]]
-    set times [measure::timebase $table]
-    set currents [measure::sample $times [measure::column $table dac] $first $interval 32]
-    set codes [measure::sample $times [measure::column $table code] $first $interval 32]
-
-    # the bench records the code it applies, so every sample finds its own code
-    foreach current $currents code $codes {
-        set whole [expr {round($code)}]
-        if {abs($code - $whole) > 0.01 || $whole < 0 || $whole > 31} {
-            error "the code at a sample is $code, not one of 0 to 31"
-        }
-        if {[info exists output($whole)]} {
-            error "code $whole is sampled twice"
-        }
-        set output($whole) $current
+    set outputs [measure::dac_outputs [dict get $options file] $first $interval]
+    for {set code 0} {$code < 32} {incr code} {
+        set output($code) [lindex $outputs $code]
     }
 
     set steps {}

@@ -229,6 +229,48 @@ proc measure::mean_gap {values others} {
     expr {$sum / [llength $values]}
 }
 
+# rows of "code step response" into a dict of code and its samples in step order
+proc measure::code_responses {path} {
+    set table [read_table $path]
+    set result {}
+    foreach code [column $table code] step [column $table step] value [column $table response] {
+        set whole [expr {round($code)}]
+        if {$whole != $code || $whole < 0 || $whole > 31} {
+            error "[dict get $table path] holds code $code, not one of 0 to 31"
+        }
+        set expected [expr {[dict exists $result $whole] ? [llength [dict get $result $whole]] : 0}]
+        if {$step != $expected} {
+            error "[dict get $table path] gives step $step of code $whole where step $expected is due"
+        }
+        dict lappend result $whole $value
+    }
+    return $result
+}
+
+# trim DAC output at each of the 32 codes; the bench records the code it applies, so every
+# sample finds its own code
+proc measure::dac_outputs {path first interval} {
+    set table [read_table $path]
+    set times [timebase $table]
+    set currents [sample $times [column $table dac] $first $interval 32]
+    set codes [sample $times [column $table code] $first $interval 32]
+    foreach current $currents code $codes {
+        set whole [expr {round($code)}]
+        if {abs($code - $whole) > 0.01 || $whole < 0 || $whole > 31} {
+            error "the code at a sample is $code, not one of 0 to 31"
+        }
+        if {[info exists output($whole)]} {
+            error "code $whole is sampled twice"
+        }
+        set output($whole) $current
+    }
+    set result {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend result $output($code)
+    }
+    return $result
+}
+
 # spectrum
 
 proc measure::dft {samples bin} {

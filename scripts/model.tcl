@@ -2,25 +2,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {}
 
-# rows of "code step response" into a dict of code and its samples in step order
-proc model::responses {path} {
-    set table [measure::read_table $path]
-    set result {}
-    foreach code [measure::column $table code] step [measure::column $table step] \
-        value [measure::column $table response] {
-        set whole [expr {round($code)}]
-        if {$whole != $code || $whole < 0 || $whole > 31} {
-            error "[dict get $table path] holds code $code, not one of 0 to 31"
-        }
-        set expected [expr {[dict exists $result $whole] ? [llength [dict get $result $whole]] : 0}]
-        if {$step != $expected} {
-            error "[dict get $table path] gives step $step of code $whole where step $expected is due"
-        }
-        dict lappend result $whole $value
-    }
-    return $result
-}
-
 # gain at frequency f of a response that has died away
 proc model::gain {response f fs} {
     set w [expr {2.0 * $measure::pi * $f / $fs}]
@@ -61,7 +42,7 @@ measure::run {
         error "skip $skip leaves too few of $count samples"
     }
 
-    set responses [model::responses [dict get $options file]]
+    set responses [measure::code_responses [dict get $options file]]
     set figures {}
     set rows {}
     foreach code [lsort -integer [dict keys $responses]] {

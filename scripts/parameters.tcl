@@ -153,29 +153,6 @@ proc parameters::transfer {plus minus column first period count scale zero windo
     dict create leak [expr {-$rate}] offset [expr {($offset + $rate * $zero) / $scale}] gain $gain
 }
 
-# trim DAC output at each code, each sample finding its code in the bench's own record
-proc parameters::dac {path first interval} {
-    set table [measure::read_table $path]
-    set times [measure::timebase $table]
-    set currents [measure::sample $times [measure::column $table dac] $first $interval 32]
-    set codes [measure::sample $times [measure::column $table code] $first $interval 32]
-    foreach current $currents code $codes {
-        set whole [expr {round($code)}]
-        if {abs($code - $whole) > 0.01 || $whole < 0 || $whole > 31} {
-            error "the code at a sample is $code, not one of 0 to 31"
-        }
-        if {[info exists output($whole)]} {
-            error "code $whole is sampled twice"
-        }
-        set output($whole) $current
-    }
-    set result {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend result $output($code)
-    }
-    return $result
-}
-
 proc parameters::comparator {path} {
     set path [measure::locate $path]
     if {[catch {open $path r} channel]} {
@@ -233,7 +210,7 @@ measure::run {
     set int1 [parameters::transfer [dict get $options int1_plus] [dict get $options int1_minus] \
         output $int1_first $period $count $gain_out [dict get $ladder offset_out] $window]
 
-    set dac [parameters::dac [dict get $options dac] $dac_first $interval]
+    set dac [measure::dac_outputs [dict get $options dac] $dac_first $interval]
     set comp_offset [expr {1e-3 * [parameters::comparator [dict get $options comparator]] / [dict get $ladder rcal]}]
 
     # each integrator's coefficient is its ladder's share times the gain of its memory pair

@@ -2,24 +2,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval records {}
 
-proc records::runs {path} {
-    set table [measure::read_table $path]
-    set result {}
-    foreach code [measure::column $table code] step [measure::column $table step] \
-        value [measure::column $table response] {
-        set whole [expr {round($code)}]
-        if {$whole != $code || $whole < 0 || $whole > 31} {
-            error "[dict get $table path] holds code $code, not one of 0 to 31"
-        }
-        set expected [expr {[dict exists $result $whole] ? [llength [dict get $result $whole]] : 0}]
-        if {$step != $expected} {
-            error "[dict get $table path] gives step $step of code $whole where step $expected is due"
-        }
-        dict lappend result $whole $value
-    }
-    return $result
-}
-
 # tones at 250 Hz x (code + 1) over whole periods, and the late output of a kick at code 0
 measure::run {
     set options [measure::arguments $argv {tones settle amplitude} {fs 256e3 step 250 tail 4096}]
@@ -29,7 +11,7 @@ measure::run {
     set tail [measure::whole [dict get $options tail] tail 16]
 
     set figures {}
-    dict for {code samples} [records::runs [dict get $options tones]] {
+    dict for {code samples} [measure::code_responses [dict get $options tones]] {
         set size [llength $samples]
         set cycles [expr {$base * ($code + 1) * $size / $fs}]
         set bin [expr {round($cycles)}]
@@ -41,7 +23,7 @@ measure::run {
         lappend figures gain_c${code}_db $gain thd_c${code}_db [measure::thd_db $samples $bin $harmonics]
     }
 
-    set runs [records::runs [dict get $options settle]]
+    set runs [measure::code_responses [dict get $options settle]]
     if {[dict keys $runs] ne "0"} {
         error "the settling run is not one of code 0 alone"
     }
