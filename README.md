@@ -130,7 +130,22 @@ comparator offset.
 
 The model (`model/biquad.sv`) runs in Icarus Verilog 13 (`iverilog -g2012`). It takes
 its parameters from a file named by `+params=FILE` and stops on a missing, repeated or
-unknown name. The logic bench runs the engine on it with nominal parameters, over
+unknown name. In the model, model and agreement benches the file is written by
+`scripts/extract.tcl` from block runs at the bench's own corner and seed, through the
+sign-off's header and netlist, with the drawn core extracted:
+
+| Parameter | Block run |
+|---|---|
+| ratio_0 to ratio_31 | forward divider output over its top current at every code (`benches/model_ladder.sp`) |
+| k | divider top current over a memory device's current at the same held voltage (same deck) |
+| k1, k2 | k times the gain of each memory pair, from the current injected into it (`benches/model_int1.sp`, `benches/model_core.sp` on the extracted core) |
+| k_damp, a | damping path over the memory device and input divider over the input current, fitted over the codes (`benches/model_ladder.sp`) |
+| leak1, offset1 | integrator 1 with its damping sent to vx, read at the output copy (`benches/model_int1.sp`) |
+| leak2, offset2 | the memory pair of the extracted core, read through its feedback divider (`benches/model_core.sp`) |
+| gain_out, offset_out | the output copy into a virtual ground at vx against the memory device (`benches/model_ladder.sp`) |
+| imax | the memory device's current with its held side at vdd |
+| dac_0 to dac_31 | the trim DAC's output at every code (`benches/dac_steps.sp`) |
+| comp_offset | the comparator's offset (`benches/comparator_offset.sp`) over the calibration resistor measured in `benches/model_ladder.sp` | The logic bench runs the engine on it with nominal parameters, over
 output offsets of both signs, the end codes, comparator offsets, a full-scale old state
 of either sign and a user code of 0.
 
