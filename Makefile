@@ -42,11 +42,11 @@ readout: netlist layout
 
 crossings:
 	mkdir -p runs build
-	@status=0; \
+	@status=0; commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
 	$(SIGNOFF) sim runs/crossings.toml startup loop transfer ladder comparator_offset dac_steps \
 	  --corner ss_1v8,ff_1v4,ss_passives_low,ff_passives_high -j $(JOBS) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=1; \
-	{ echo "Schematic runs of signoff sim runs/crossings.toml: ss_1v8 is ss at 1.8 V and 0 C with res and cap high, ff_1v4 is ff at 1.4 V and 70 C with res and cap low, ss_passives_low is ss at 1.4 V and 0 C with res and cap low, ff_passives_high is ff at 1.8 V and 70 C with res and cap high."; \
+	{ echo "Schematic runs of signoff sim runs/crossings.toml on commit $$commit: ss_1v8 is ss at 1.8 V and 0 C with res and cap high, ff_1v4 is ff at 1.4 V and 70 C with res and cap low, ss_passives_low is ss at 1.4 V and 0 C with res and cap low, ff_passives_high is ff at 1.8 V and 70 C with res and cap high."; \
 	  cat build/crossings.log; } > runs/crossings.txt; \
 	cat runs/crossings.txt; exit $$status
 
