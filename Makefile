@@ -126,8 +126,14 @@ cal-run: netlist layout build/cal/cal_cosim.vvp
 	  grep -h "^strobe\|^trim_found\|^done_at\|^offset_after_na" build/signoff/records/spec/cal_run/$(CORNER)/run.log >> runs/cal_run_$(CORNER).txt; \
 	  cat runs/cal_run_$(CORNER).txt; exit $$status
 
-cal:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# the cal bench over SEEDS mismatch samples at one corner, and its table of seeds
+CAL_DIR = build/signoff/cal/spec/cal
+
+# the table is printed whether or not every seed meets its row
+cal: netlist layout
+	@status=0; \
+	$(SIGNOFF) sim signoff/biquad.toml cal --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) --out build/signoff/cal || status=1; \
+	tclsh scripts/seeds.tcl folder=$(CAL_DIR) corner=$(CORNER) || status=1; exit $$status
 
 clean:
 	rm -rf build

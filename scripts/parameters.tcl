@@ -116,16 +116,16 @@ proc parameters::averages {times charges first period count start end} {
     return $result
 }
 
-# state(n+1) = state(n) - gain injected(n) - leak state(n) + offset over a run up and a run down,
-# read as scale state + zero; a current that enters a memory's node lowers its state
+# state(n+1) = state(n) - gain injected(n) - leak state(n) + offset over runs that move the input
+# both ways, read as scale state + zero; a current that enters a memory's node lowers its state
 # the injected current is read from its charge late in the phase that samples it, because the
 # resistor's own capacitance carries spikes at every clock edge and the current of the other
 # phase is some 3 % lower
-proc parameters::transfer {plus minus column first period count scale zero window} {
+proc parameters::transfer {paths column first period count scale zero window} {
     foreach name {steps currents ones states} {
         set $name {}
     }
-    foreach path [list $plus $minus] {
+    foreach path $paths {
         set table [measure::read_table $path]
         set times [measure::timebase $table]
         set state [measure::sample $times [measure::column $table $column] $first $period $count]
@@ -144,11 +144,11 @@ proc parameters::transfer {plus minus column first period count scale zero windo
         set drive [expr {$drive + $current * $current}]
     }
     if {!(abs($coefficient) * sqrt($drive) > 1e-3 * sqrt($power))} {
-        error "the input does not reach the memory in $plus"
+        error "the input does not reach the memory in [lindex $paths 0]"
     }
     set gain [expr {-$coefficient / $scale}]
     if {!($gain > 0.5 && $gain < 2.0)} {
-        error "the memory in $plus takes its input with a gain of $gain"
+        error "the memory in [lindex $paths 0] takes its input with a gain of $gain"
     }
     dict create leak [expr {-$rate}] offset [expr {($offset + $rate * $zero) / $scale}] gain $gain
 }
@@ -181,6 +181,11 @@ proc parameters::write {path values} {
     close $channel
 }
 
+# the procedures alone, when sourced
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 measure::run {
     set options [measure::arguments $argv {
         ladder ladder_first interval
@@ -205,9 +210,9 @@ measure::run {
 
     # integrator 2 is read in its feedback ladder at code 31, integrator 1 at the output copy
     set alpha [expr {$k * [lindex [dict get $ladder ratios] 31]}]
-    set core [parameters::transfer [dict get $options core_plus] [dict get $options core_minus] \
+    set core [parameters::transfer [list [dict get $options core_plus] [dict get $options core_minus]] \
         feedback $core_first $period $count $alpha 0.0 $window]
-    set int1 [parameters::transfer [dict get $options int1_plus] [dict get $options int1_minus] \
+    set int1 [parameters::transfer [list [dict get $options int1_plus] [dict get $options int1_minus]] \
         output $int1_first $period $count $gain_out [dict get $ladder offset_out] $window]
 
     set dac [measure::dac_outputs [dict get $options dac] $dac_first $interval]

@@ -50,14 +50,18 @@ proc spice::deck {source target} {
 
 # ngspice in batch mode, refusing a log that voids the run
 proc spice::simulate {source name outputs} {
+    set deck [file join [environment SIGNOFF_DIR] $name.sp]
+    deck $source $deck
+    run $deck $name $outputs
+}
+
+proc spice::run {deck name outputs} {
     variable failures
     set folder [environment SIGNOFF_DIR]
     foreach output $outputs {
         file delete [file join $folder $output]
     }
-    set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    deck $source $deck
     set status [catch {exec -ignorestderr ngspice -b $deck >$log 2>@1} message]
     set text [read_text $log]
     if {$status} {
@@ -73,6 +77,24 @@ proc spice::simulate {source name outputs} {
             error "ngspice on $name wrote no $output; see $log"
         }
     }
+}
+
+# several decks in one ngspice process, started once; every circuit takes the seed again, so
+# each deck draws the same mismatch as on its own
+proc spice::simulate_together {sources name outputs} {
+    set folder [environment SIGNOFF_DIR]
+    set lines [list "* $name: [join $sources {, }]" .control]
+    foreach source $sources {
+        set deck [file join $folder $source]
+        deck $source $deck
+        lappend lines "source $deck"
+    }
+    lappend lines .endc .end
+    set driver [file join $folder $name.sp]
+    set channel [open $driver w]
+    puts $channel [join $lines \n]
+    close $channel
+    run $driver $name $outputs
 }
 
 # one deck on its own, when run rather than sourced

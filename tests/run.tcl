@@ -1335,6 +1335,228 @@ try {
         rejected_for "*window*" parameters {*}[with $parameter_runs window_start 2e-6]
     }
 
+    # block parameters of one mismatch sample for the cal bench
+
+    # a plus and a minus state at code 31, 10 us apart from 29.9 us
+    proc output_wave {name {code 31}} {
+        set rows {}
+        set index 0
+        foreach sign {1.0 -1.0} {
+            set t [expr {29.9e-6 + $index * 10e-6}]
+            set memory [expr {$sign * 1e-6 + 0.1e-6}]
+            set top [expr {0.2 * $sign * 1e-6}]
+            set drive [expr {$sign * 0.08}]
+            lappend rows [list $t $top $memory [expr {1.01 * $memory + 5e-9}] [expr {0.98 * $top}] \
+                [expr {0.1 * 0.98 * $sign * 1e-6}] [expr {$sign * 3e-6}] [expr {0.45 * 0.2 * 0.98 * $sign * 3e-6}] \
+                12e-6 [expr {$drive / 4e5}] $drive $code]
+            incr index
+        }
+        set first [lindex $rows 0]
+        lset first 0 0.0
+        write_wave $name {time top memory copy fwd damp input inout saturation resistor drive code} \
+            [linsert $rows 0 $first]
+    }
+
+    # one run whose input turns from the first current to the second after reading turn, with
+    # the charge of the current that holds over each period
+    proc turning_wave {name column first count turn currents gain leak offset scale zero} {
+        set rows [list [list 0.0 [expr {$scale * 0.0 + $zero}] 0.0]]
+        set state 0.0
+        set charge [expr {[lindex $currents 0] * $first}]
+        for {set n 0} {$n < $count} {incr n} {
+            set t [expr {$first + $n * 3.90625e-6}]
+            lappend rows [list $t [expr {$scale * $state + $zero}] $charge]
+            set injected [lindex $currents [expr {$n < $turn ? 0 : 1}]]
+            set state [expr {$state - $gain * $injected - $leak * $state + $offset}]
+            set charge [expr {$charge + $injected * 3.90625e-6}]
+        }
+        write_wave $name [list time $column charge] $rows
+    }
+
+    # one code every 5 us from 24.9 us, counting down; steps at the codes in odd are off
+    proc short_dac_wave {name odd} {
+        set rows {}
+        for {set index 0} {$index < 32} {incr index} {
+            set code [expr {31 - $index}]
+            set current [expr {($code - 16) * 50e-9 + 1.5e-9}]
+            foreach {from step} $odd {
+                if {$code >= $from} {
+                    set current [expr {$current + $step}]
+                }
+            }
+            lappend rows [list [expr {24.9e-6 + $index * 5e-6}] $current $code]
+        }
+        set first [lindex $rows 0]
+        lset first 0 0.0
+        write_wave $name {time dac code} [linsert $rows 0 $first]
+    }
+
+    proc stage_wave {name level} {
+        write_wave $name {time stage} [list {0.0 0.0} [list 7.66625e-6 $level] [list 11.5725e-6 $level]]
+    }
+
+    output_wave output.txt
+    state_wave cal_core_plus.txt feedback 9.6231e-6 100e-9 1.04 -0.01 3e-9 0.196 0.0
+    state_wave cal_core_minus.txt feedback 9.6231e-6 -100e-9 1.04 -0.01 3e-9 0.196 0.0
+    turning_wave cal_int1.txt output 3.82e-6 6 3 {100e-9 -100e-9} 0.98 0.004 -2e-9 1.01 5e-9
+    short_dac_wave cal_dac.txt {20 -10e-9 21 10e-9 9 12e-9}
+    short_dac_wave cal_dac_swapped.txt {20 12e-9 9 -10e-9 10 10e-9}
+    stage_wave stage.txt 4e-3
+    write_text blocks.log "Circuit: comparator\noffset_mv = 2.0\nresolution_mv = 1.25\n"
+
+    set seed_runs {
+        output=output.txt output_first=29.9e-6 interval=10e-6
+        core_plus=cal_core_plus.txt core_minus=cal_core_minus.txt core_first=9.6231e-6 core_count=4
+        int1=cal_int1.txt int1_first=3.82e-6 int1_count=6
+        period=3.90625e-6 window_start=1.0e-6 window_end=1.9e-6
+        dac=cal_dac.txt dac_first=24.9e-6 dac_interval=5e-6 comparator=blocks.log
+        stage=stage.txt stage_first=7.66625e-6 stage_count=2 out=cal.params
+    }
+
+    test seed_known {
+        set result [figures seed {*}$seed_runs]
+        near [dict get $result gain1] 0.98 1e-6 gain1
+        near [dict get $result gain2] 1.04 1e-6 gain2
+        near [dict get $result leak1_pct] 0.4 1e-6 leak1_pct
+        near [dict get $result leak2_pct] -1.0 1e-6 leak2_pct
+        near [dict get $result offset1_na] -2.0 1e-4 offset1_na
+        near [dict get $result offset2_na] 3.0 1e-4 offset2_na
+        near [dict get $result offset_out_na] 5.0 1e-4 offset_out_na
+        near [dict get $result comparator_mv] 2.0 1e-9 comparator_mv
+        near [dict get $result stage_mv] 4.0 1e-9 stage_mv
+        near [dict get $result comp_offset_na] -5.0 1e-6 comp_offset_na
+        near [dict get $result dac_step_min_na] 40.0 1e-4 dac_step_min_na
+        near [dict get $result dac_step_max_na] 62.0 1e-4 dac_step_max_na
+
+        set params [read_params cal.params]
+        if {[dict size $params] != 76} {
+            error "cal.params holds [dict size $params] parameters"
+        }
+        near [dict get $params k1] 0.196 1e-9 k1
+        near [dict get $params k2] 0.208 1e-9 k2
+        near [dict get $params k_damp] 0.1 1e-9 k_damp
+        near [dict get $params a] 0.45 1e-9 a
+        near [dict get $params gain_out] 1.01 1e-9 gain_out
+        near [dict get $params offset_out] 5e-9 1e-13 offset_out
+        near [dict get $params imax] 12e-6 1e-12 imax
+        near [dict get $params comp_offset] -5e-9 1e-15 comp_offset
+        near [dict get $params ratio_31] 0.98 1e-9 ratio_31
+        near [dict get $params ratio_15] 0.49 1e-9 ratio_15
+        near [dict get $params ratio_0] [expr {0.98 / 32.0}] 1e-9 ratio_0
+        near [dict get $params dac_0] [expr {-800e-9 + 1.5e-9}] 1e-15 dac_0
+        near [dict get $params dac_9] [expr {-350e-9 + 1.5e-9 + 12e-9}] 1e-15 dac_9
+        near [dict get $params dac_31] [expr {750e-9 + 1.5e-9 + 12e-9}] 1e-15 dac_31
+    }
+
+    # the largest step before the smallest, and the stage on the other side of the comparator
+    test seed_turned_over {
+        stage_wave stage_low.txt -1e-3
+        set result [figures seed {*}[with [with $seed_runs dac cal_dac_swapped.txt] stage stage_low.txt]]
+        near [dict get $result dac_step_min_na] 40.0 1e-4 dac_step_min_na
+        near [dict get $result dac_step_max_na] 62.0 1e-4 dac_step_max_na
+        near [dict get $result comp_offset_na] 7.5 1e-6 comp_offset_na
+    }
+
+    test seed_refusals {
+        output_wave output_code30.txt 30
+        edit_wave output.txt output_garbled.txt {lreplace $lines 2 2 " 2.99e-05 2.0e-0.7 1 1 1 1 1 1 1 1 1 31"}
+        rename_column stage.txt stage_renamed.txt stage
+        edit_wave cal_core_minus.txt cal_core_garbled.txt {lreplace $lines 4 4 " 2.1e-05  nan  1.0e-12"}
+        write_text blocks_stuck.log "cal_comparator: the decision does not change between -40 and +40 mV\n"
+        write_text blocks_twice.log "offset_mv = 1.0\noffset_mv = 2.0\n"
+        rejected_for "*not 31*" seed {*}[with $seed_runs output output_code30.txt]
+        rejected_for "*line*" seed {*}[with $seed_runs output output_garbled.txt]
+        rejected_for "*cannot read*" seed {*}[with $seed_runs output absent.txt]
+        rejected_for "*line*" seed {*}[with $seed_runs core_minus cal_core_garbled.txt]
+        rejected_for "*cannot read*" seed {*}[with $seed_runs int1 absent.txt]
+        rejected_for "*has no column*" seed {*}[with $seed_runs stage stage_renamed.txt]
+        rejected_for "*offset_mv*" seed {*}[with $seed_runs comparator blocks_stuck.log]
+        rejected_for "*offset_mv*" seed {*}[with $seed_runs comparator blocks_twice.log]
+        rejected_for "*missing*" seed {*}[lrange $seed_runs 0 end-1]
+        rejected_for "*window*" seed {*}[with $seed_runs window_end 5e-6]
+    }
+
+    # table of the cal bench's seeds
+
+    proc cal_logs {folder figures} {
+        file delete -force [file join $::scratch $folder]
+        foreach {seed text} $figures {
+            set path [file join $::scratch $folder tt_sample_$seed]
+            file mkdir $path
+            write_text [file join $folder tt_sample_$seed command.log] "gain1 = 1.0\n$text"
+        }
+    }
+
+    proc cal_figure {before after trim} {
+        return "offset_pct = $after\noffset_before_pct = $before\nseen_pct = 0.1\ntrim = $trim\n"
+    }
+
+    proc seed_table {folder} {
+        set result [post seeds folder=[file join $::scratch $folder] corner=tt]
+        if {[dict get $result code] != 0} {
+            error "seeds exited [dict get $result code]: [string trim [dict get $result stderr]]"
+        }
+        set rows {}
+        set values {}
+        foreach line [split [dict get $result stdout] \n] {
+            if {[regexp {^(\d+)\s+(\S+)\s+(\S+)\s+(\d+)$} $line -> seed before after trim]} {
+                lappend rows [list $seed $before $after $trim]
+            } elseif {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set values $name $value
+            }
+        }
+        list $rows $values
+    }
+
+    test seeds_known {
+        cal_logs cal_known [list 2 [cal_figure 6.2 -0.87 9] 10 [cal_figure -3.1 -0.45 19] 1 [cal_figure 0.8 -0.61 15]]
+        lassign [seed_table cal_known] rows values
+        if {[lmap row $rows {lindex $row 0}] ne {1 2 10}} {
+            error "the table lists seeds [lmap row $rows {lindex $row 0}]"
+        }
+        near [lindex $rows 1 1] 6.2 1e-9 "seed 2 before"
+        near [lindex $rows 1 2] -0.87 1e-9 "seed 2 after"
+        near [lindex $rows 2 3] 19 0 "seed 10 trim"
+        near [dict get $values samples] 3 0 samples
+        near [dict get $values worst_offset_pct] -0.87 1e-9 worst_offset_pct
+        near [dict get $values worst_seed] 2 0 worst_seed
+        near [dict get $values worst_offset_before_pct] 6.2 1e-9 worst_offset_before_pct
+        near [dict get $values worst_before_seed] 2 0 worst_before_seed
+    }
+
+    test seeds_worst_either_order {
+        foreach {first second worst seed} {
+            -0.9 1.2 1.2 2
+            1.2 -0.9 1.2 1
+            0.9 -1.2 -1.2 2
+            -1.2 0.9 -1.2 1
+        } {
+            cal_logs cal_order [list 1 [cal_figure $second 1.0 10] 2 [cal_figure $first 1.0 10] \
+                3 [cal_figure 0.1 $first 10] 4 [cal_figure 0.1 $second 10]]
+            lassign [seed_table cal_order] rows values
+            near [dict get $values worst_offset_pct] $worst 1e-9 "worst of $first and $second"
+            near [dict get $values worst_seed] [expr {$seed + 2}] 0 "seed of $first and $second"
+            near [dict get $values worst_offset_before_pct] $worst 1e-9 "worst before of $first and $second"
+            near [dict get $values worst_before_seed] [expr {3 - $seed}] 0 "seed before of $first and $second"
+        }
+    }
+
+    test seeds_refusals {
+        cal_logs cal_missing [list 1 [cal_figure 1.0 0.5 10] 2 "offset_before_pct = 1.0\ntrim = 10\n"]
+        rejected_for "*no single offset_pct*" seeds folder=[file join $scratch cal_missing] corner=tt
+        cal_logs cal_garbled [list 1 [cal_figure 1.0 0.5x 10]]
+        rejected_for "*not a finite number*" seeds folder=[file join $scratch cal_garbled] corner=tt
+        cal_logs cal_twice [list 1 "[cal_figure 1.0 0.5 10]offset_pct = 0.7\n"]
+        rejected_for "*no single offset_pct*" seeds folder=[file join $scratch cal_twice] corner=tt
+        cal_logs cal_trim [list 1 [cal_figure 1.0 0.5 32]]
+        rejected_for "*trim 32*" seeds folder=[file join $scratch cal_trim] corner=tt
+        cal_logs cal_known [list 1 [cal_figure 1.0 0.5 10]]
+        file delete [file join $scratch cal_known tt_sample_1 command.log]
+        rejected_for "*cannot read*" seeds folder=[file join $scratch cal_known] corner=tt
+        rejected_for "*no sample runs*" seeds folder=[file join $scratch cal_known] corner=ss_cold
+        rejected_for "*missing*" seeds folder=[file join $scratch cal_known]
+    }
+
     # model responses and their fits
 
     proc pole_pair {f0 q fs} {
