@@ -145,9 +145,22 @@ sign-off's header and netlist, with the drawn core extracted:
 | gain_out, offset_out | the output copy into a virtual ground at vx against the memory device (`benches/model_ladder.sp`) |
 | imax | the memory device's current with its held side at vdd |
 | dac_0 to dac_31 | the trim DAC's output at every code (`benches/dac_steps.sp`) |
-| comp_offset | the comparator's offset (`benches/comparator_offset.sp`) over the calibration resistor measured in `benches/model_ladder.sp` | The logic bench runs the engine on it with nominal parameters, over
-output offsets of both signs, the end codes, comparator offsets, a full-scale old state
-of either sign and a user code of 0.
+| comp_offset | the comparator's offset (`benches/comparator_offset.sp`) over the calibration resistor measured in `benches/model_ladder.sp` |
+
+The logic bench runs the engine on the model with nominal parameters, over output offsets
+of both signs, the end codes, comparator offsets, a full-scale old state of either sign and
+a user code of 0.
+
+The cal bench runs once for each of 20 mismatch seeds at each corner. For its seed it runs
+short versions of the same block decks in one ngspice process (`benches/cal_*.sp`,
+`scripts/cal.tcl`, `scripts/seed.tcl`): the output copy and the divider at code 31, the
+memory pair of the extracted core and integrator 1 over six readings each, the trim DAC at
+every code, the comparator's offset by halving, and the offset of the transimpedance stage
+at the strobe. The divider ratios at the other codes are scaled from code 31, because the
+search runs at code 31 only. It then runs `cal_engine` on the model from a reset with the
+input at rest and prints the settled output offset at code 31 after the search
+(`offset_pct`, which carries the comparator's error) and at trim 16 (`offset_before_pct`),
+in % of full scale.
 
 ## Results
 
@@ -184,11 +197,15 @@ of wall time on 8 cores).
 The drawn core, integrator 2 with its divider, as `make layout` writes it
 (`layout/core.tcl`, picture by `scripts/layout_png.py`).
 
-`make readout` and `make code0` run from `runs/records.toml`, outside CI, with the
-extracted core in the channel. Their records (`runs/readout_tt.txt`, `runs/code0_tt.txt`)
-were made at tt on commit e9ced15. At code 0 the untrimmed output stays bounded after a
-kick (envelope ratio 1.02) with a mean late output of -1.23 uA. `make crossings` was run
-on the same commit (`runs/crossings.txt`, schematic); every block works at every crossing.
+`make readout`, `make code0` and `make cal-run` run from `runs/records.toml`, outside CI,
+with the extracted core in the channel. The records of the first two
+(`runs/readout_tt.txt`, `runs/code0_tt.txt`) were made at tt on commit e9ced15, before the
+hold amplifiers shared their bias and the memory devices moved to the ladder unit's bin; at
+code 0 the untrimmed output then stayed bounded after a kick (envelope ratio 1.02) with a
+mean late output of -1.23 uA. `runs/cal_run_tt.txt` is the calibration on transistors at
+tt, on the design of commit d923df0 (see the datasheet). `make crossings` was run on commit
+c340bbc (`runs/crossings.txt`, schematic); every block works at every crossing.
+`make model-records` writes `runs/model_tt.txt`.
 
 ## Sign-off
 
@@ -223,4 +240,4 @@ configuration in `signoff/`, prints `signoff/pending` and the user time of the r
 | `make model-records CORNER=tt` | full-scale tones at every code and a long code-0 run on the model, into `runs/model_CORNER.txt` |
 | `make datasheet` | the plots of `doc/datasheet.rst` from the last whole run of `signoff/biquad.toml` (gnuplot) |
 | `make cal-run CORNER=tt` | the calibration once on transistors, the engine in Icarus through d_cosim, into `runs/cal_run_CORNER.txt` |
-| `make cal SEEDS=20` | not built yet, it stops with a message |
+| `make cal SEEDS=20 CORNER=tt` | the cal bench over the mismatch seeds at one corner, and the table of seeds (offset before and after, trim code) |
