@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {file period first count out fs f0} {skip 1 fileminus {}}]
+    set options [measure::arguments $argv {file period first count out fs f0} {skip 1 fileminus {} level 0}]
     set period [measure::positive [dict get $options period] period]
     set first [measure::real [dict get $options first] first]
     set count [measure::whole [dict get $options count] count]
@@ -35,7 +35,12 @@ measure::run {
         set y $difference
     }
 
-    set fit [measure::resonance [lrange $y $skip end] $fs]
+    # with level=1 the fit takes a constant term, for a single run whose offset stays in
+    set level [measure::whole [dict get $options level] level 0]
+    if {$level > 1} {
+        error "level must be 0 or 1: $level"
+    }
+    set fit [measure::resonance [lrange $y $skip end] $fs $level]
     set measured [dict get $fit f0]
     measure::report [list \
         f0_hz $measured \

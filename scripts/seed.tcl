@@ -50,9 +50,9 @@ proc seed::stage {path first period count} {
 
 measure::run {
     set options [measure::arguments $argv {
-        output output_first interval core_plus core_minus core_first core_count int1 int1_first int1_count period
+        output output_first interval core_plus core_minus core_first core_count period
         window_start window_end dac dac_first dac_interval comparator stage stage_first stage_count out
-    }]
+    } {int1 {} int1_first 0 int1_count 6}]
     foreach name {output_first core_first int1_first dac_first stage_first} {
         set $name [measure::real [dict get $options $name] $name]
     }
@@ -78,8 +78,14 @@ measure::run {
     # integrator 2 is read in its feedback ladder at code 31, integrator 1 at the output copy
     set core [parameters::transfer [list [dict get $options core_plus] [dict get $options core_minus]] feedback $core_first $period $core_count \
         [expr {$k * $ratio}] 0.0 $window]
-    set int1 [parameters::transfer [list [dict get $options int1]] output $int1_first $period $int1_count \
-        $gain_out [dict get $output offset_out] $window]
+    # without a run of its own, integrator 1 takes the figures of the drawn core, whose memory
+    # pair is the same circuit
+    if {[dict get $options int1] eq ""} {
+        set int1 $core
+    } else {
+        set int1 [parameters::transfer [list [dict get $options int1]] output $int1_first $period $int1_count \
+            $gain_out [dict get $output offset_out] $window]
+    }
     set dac [measure::dac_outputs [dict get $options dac] $dac_first $dac_interval]
 
     # the comparator decides on co against vx, and co sits at the stage's own offset with no

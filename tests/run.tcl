@@ -517,6 +517,33 @@ try {
         rejected impulse file=impulse_plus.txt fileminus=missing.txt {*}$impulse f0=3000
     }
 
+    # a constant offset under the impulse, read in one run with the level term
+    proc level_impulse_wave {name f0 q} {
+        set samples [concat [lrepeat 5 0.0] [ringing $f0 $q $::fs 80 4e-6]]
+        set rows {}
+        set k 0
+        foreach value $samples {
+            lappend rows [list [expr {$k * $::period}] [expr {-300e-9 + $value}]]
+            incr k
+        }
+        write_wave $name {time iout} $rows
+    }
+    level_impulse_wave impulse_level.txt 3000 2.0
+
+    test impulse_level {
+        set result [figures impulse file=impulse_level.txt {*}$impulse f0=3000 level=1]
+        near [dict get $result f0_err_pct] 0.0 1e-4 "f0_err_pct with the level term"
+        near [dict get $result q] 2.0 1e-5 "q with the level term"
+        set result [figures impulse file=impulse_level.txt {*}$impulse f0=6000 level=1]
+        near [dict get $result f0_err_pct] -50.0 1e-4 "f0_err_pct against twice the frequency"
+        set alone [post impulse file=impulse_level.txt {*}$impulse f0=3000]
+        if {[dict get $alone code] == 0 && [regexp {f0_err_pct = (\S+)} [dict get $alone stdout] -> error]
+                && abs($error) < 1.0} {
+            error "the offset did not move the fit without the level term, so the test shows nothing"
+        }
+        rejected_for *level* impulse file=impulse_level.txt {*}$impulse f0=3000 level=2
+    }
+
     test impulse_refusals {
         set channel [open $scratch/decay.txt w]
         puts $channel " time iout"
@@ -1411,6 +1438,16 @@ try {
         period=3.90625e-6 window_start=1.0e-6 window_end=1.9e-6
         dac=cal_dac.txt dac_first=24.9e-6 dac_interval=5e-6 comparator=blocks.log
         stage=stage.txt stage_first=7.66625e-6 stage_count=2 out=cal.params
+    }
+
+    test seed_core_only {
+        # without a run of integrator 1, it takes the core's gain, leak and offset
+        set runs [lsearch -all -inline -not -glob $seed_runs int1*]
+        set result [figures seed {*}$runs]
+        near [dict get $result gain1] 1.04 1e-6 "gain1 from the core"
+        near [dict get $result leak1_pct] -1.0 1e-6 "leak1_pct from the core"
+        near [dict get $result offset1_na] 3.0 1e-4 "offset1_na from the core"
+        near [dict get $result gain2] 1.04 1e-6 gain2
     }
 
     test seed_known {

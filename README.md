@@ -154,9 +154,10 @@ a user code of 0.
 The cal bench runs once for each of 20 mismatch seeds at each corner. For its seed it runs
 short versions of the same block decks in one ngspice process (`benches/cal_*.sp`,
 `scripts/cal.tcl`, `scripts/seed.tcl`): the output copy and the divider at code 31, the
-memory pair of the extracted core and integrator 1 over six readings each, the trim DAC at
+memory pair of the extracted core over six readings in each polarity, the trim DAC at
 every code, the comparator's offset by halving, and the offset of the transimpedance stage
-at the strobe. The divider ratios at the other codes are scaled from code 31, because the
+at the strobe. Integrator 1 takes the gain, leak and offset of the core's memory pair,
+which is the same circuit, so that a run stays within its share of the CI time. The divider ratios at the other codes are scaled from code 31, because the
 search runs at code 31 only. It then runs `cal_engine` on the model from a reset with the
 input at rest and prints the settled output offset at code 31 after the search
 (`offset_pct`, which carries the comparator's error) and at trim 16 (`offset_before_pct`),
