@@ -138,11 +138,12 @@ of user time.
 Results
 -------
 
-The figures below come from one ``signoff run signoff/biquad.toml`` at commit 2a5e894
-over the three corners, with the drawn core extracted in every channel bench and the
+The figures below come from the ``signoff run signoff/biquad.toml`` inside ``.ci/run`` on a
+clean clone of commit e41d578 (the agreement row from the same run on commit fca8c65, which
+put that bench back on the full block extraction) over the three corners, with the drawn core extracted in every channel bench and the
 other blocks from their schematics (source: extracted layout and schematic together).
-Core figures come from ``signoff run signoff/core.toml`` on the extracted core alone at
-the same commit. Model figures come from the model with parameters from block runs at the
+Core figures come from ``signoff run signoff/core.toml`` on the extracted core alone in
+the same CI run. Model figures come from the model with parameters from block runs at the
 same corner (source: model). The dynamic range is an estimate from .noise with sampled
 kT/C folding. Missed rows stand in ``signoff/pending`` with their reasons.
 
@@ -169,7 +170,7 @@ kT/C folding. Missed rows stand in ``signoff/pending`` with their reasons.
      - met
    * - THD, 8 kHz at 70 % of full scale, code 31 (thd)
      - at most -46 dB
-     - -52.0 dB
+     - -52.3 dB
      - -35.6 dB
      - -54.7 dB
      - missed at ss_cold
@@ -205,9 +206,9 @@ kT/C folding. Missed rows stand in ``signoff/pending`` with their reasons.
      - missed at code 0
    * - Centre frequency at code 11, transistors (impulse_c11, project row)
      - within 5 %
-     - -0.09 %
-     - +2.49 %
-     - -1.23 %
+     - -0.28 %
+     - +2.29 %
+     - -1.99 %
      - met
    * - Centre frequency at all 32 codes (model)
      - within 5 %
@@ -257,6 +258,18 @@ kT/C folding. Missed rows stand in ``signoff/pending`` with their reasons.
      - +0.87 nA
      - +1.84 nA
      - missed
+   * - Output offset after calibration, 20 seeds, comparator offset included (cal)
+     - within 2 %
+     - -0.99 to +0.18 %
+     - -1.07 to +0.17 %
+     - -1.18 to +0.16 %
+     - met
+   * - Output offset before calibration, 20 seeds (cal, reported)
+     -
+     - -9.9 to +8.9 %
+     - -12.7 to +11.1 %
+     - -6.8 to +6.4 %
+     - reported
    * - Core DRC and LVS (core.toml)
      - clean, match
      - clean, match
@@ -324,6 +337,12 @@ Curves
 
    Output spectrum of the thd bench at tt, 128 periods after 160, in dB of full scale
    (source: extracted core in the channel).
+
+.. figure:: cal_offset.png
+
+   Output offset before and after calibration for each of the 20 seeds at every corner, from
+   the cal bench (source: model, with each seed's parameters from short block runs on the
+   extracted core).
 
 .. figure:: core_layout.png
 

@@ -2,21 +2,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {} {out cal.params integrator1 0}]
-    set integrator1 [measure::whole [dict get $options integrator1] integrator1 0]
+    set options [measure::arguments $argv {} {out cal.params}]
     cd [spice::environment SIGNOFF_DIR]
 
-    # in the cal bench the seed's memory pair is read on the drawn core alone, and integrator 1
-    # takes its figures; integrator1=1 adds a run of integrator 1 for the agreement bench
-    set decks {cal_output.sp cal_core.sp cal_dac.sp cal_comparator.sp cal_stage.sp}
-    set outputs {output.txt core_plus.txt core_minus.txt dac.txt stage.txt}
-    set extra {}
-    if {$integrator1} {
-        lappend decks cal_int1.sp
-        lappend outputs int1.txt
-        set extra {int1=int1.txt int1_first=3.82e-6 int1_count=6}
-    }
-    spice::simulate_together $decks blocks $outputs
+    # the seed's memory pair is read on the drawn core alone, and integrator 1 takes its figures
+    spice::simulate_together {cal_output.sp cal_core.sp cal_dac.sp cal_comparator.sp cal_stage.sp} \
+        blocks {output.txt core_plus.txt core_minus.txt dac.txt stage.txt}
 
     # sample times follow the decks: the output deck holds a state for 10 us from 20 us and the
     # dac a code for 5 us from 20 us, the core is read late in phase 1 from the third period,
@@ -27,7 +18,7 @@ measure::run {
         core_plus=core_plus.txt core_minus=core_minus.txt core_first=9.6231e-6 core_count=4 \
         period=3.90625e-6 window_start=1.0e-6 window_end=1.9e-6 \
         dac=dac.txt dac_first=24.9e-6 dac_interval=5e-6 comparator=blocks.log \
-        stage=stage.txt stage_first=7.66625e-6 stage_count=1 out=[dict get $options out] {*}$extra]
+        stage=stage.txt stage_first=7.66625e-6 stage_count=1 out=[dict get $options out]]
     puts -nonewline [exec {*}$command]
     puts ""
 }

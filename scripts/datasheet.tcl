@@ -14,7 +14,7 @@ measure::run {
 
     proc plot {script} {
         set channel [open "|gnuplot 2>@1" w]
-        puts $channel "set terminal pngcairo size 640,360 font ',9'"
+        puts $channel "set terminal pngcairo size 640,360 font ',9' noenhanced"
         puts $channel $script
         close $channel
     }
@@ -145,7 +145,7 @@ measure::run {
     plot [join [list \
         "set output '[file join $out cal_offset.png]'" \
         "set grid" "set xrange \[0:63\]" \
-        "set xlabel 'seed (tt 1-20, ss\\_cold 22-41, ff\\_hot 43-62)'" \
+        "set xlabel 'seed (tt 1-20, ss_cold 22-41, ff_hot 43-62)'" \
         "set ylabel 'output offset (% of full scale)'" \
         "set arrow from 0,2 to 63,2 nohead dt 2" "set arrow from 0,-2 to 63,-2 nohead dt 2" \
         "plot [join $curves ", "]"] \n]

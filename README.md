@@ -166,8 +166,9 @@ in % of full scale.
 ## Results
 
 Every row of the specification at every corner, with the source of each figure, is in
-the datasheet, `doc/datasheet.rst`. Its channel figures come from one
-`signoff run signoff/biquad.toml` at commit 2a5e894 over tt (1.6 V, 27 C), ss_cold
+the datasheet, `doc/datasheet.rst`. Its channel figures come from the
+`signoff run signoff/biquad.toml` inside `.ci/run` on a clean clone of commit e41d578
+(the agreement row from commit fca8c65) over tt (1.6 V, 27 C), ss_cold
 (1.4 V, 0 C, passives high) and ff_hot (1.8 V, 70 C, passives low), with the drawn core
 extracted in every channel bench and the other blocks from their schematics; model figures
 come from the model with parameters from block runs at the same corner. The dynamic range
@@ -177,7 +178,7 @@ is an estimate from .noise with sampled kT/C folding. In short:
 |---|---|---|---|---|
 | Pass-band gain at 8 kHz, code 31 | -1 to +1 dB | +0.02 dB | -1.56 dB at ss_cold | missed at ss_cold |
 | Gain at 2 kHz, code 31 | -20 to -15 dB | -18.03 dB | -18.16 dB at ss_cold | met |
-| THD, 8 kHz at 70 % of full scale | at most -46 dB | -52.0 dB | -35.6 dB at ss_cold | missed at ss_cold |
+| THD, 8 kHz at 70 % of full scale | at most -46 dB | -52.3 dB | -35.6 dB at ss_cold | missed at ss_cold |
 | Supply ripple at the output | at most -40 dBFS | -67.6 dBFS | -58.3 dBFS at ss_cold | met |
 | Supply current | at most 160 uA at tt | 156.1 uA | | met |
 | Dynamic range, estimate | at least 60 dB | 39.3 dB | 38.4 dB at ss_cold | missed |
@@ -188,10 +189,11 @@ is an estimate from .noise with sampled kT/C folding. In short:
 | Stability of every amplifier loop | 60 deg, 10 dB | | 75.1 deg, 11.6 dB | met |
 | Core leak and offset a period (extracted) | 0.02 %, 0.6 nA | +0.17 %, +1.95 nA | +0.51 % at ss_cold | missed |
 | Calibration logic, reset test, flow | 0 failures, 0 unknown, no violation or negative slack | met | | met |
-| Trimmed offset over 20 seeds (cal) | within 2 % | | | not built |
+| Output offset after calibration, 20 seeds (cal, model) | within 2 % | -0.99 to +0.18 % | -1.18 % at ff_hot | met |
 
-The whole `signoff run signoff/biquad.toml` took 153 minutes of user time (24 minutes
-of wall time on 8 cores).
+`.ci/run` on a clean clone of commit e72aa30 took 194 minutes of user time (28 minutes of
+wall time on 8 cores), above the 180 minutes that a 2-core machine allows; the changes
+since are listed with the `ci_user_time` item of `signoff/pending`.
 
 ![drawn core](doc/core_layout.png)
 
