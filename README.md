@@ -191,9 +191,9 @@ is an estimate from .noise with sampled kT/C folding. In short:
 | Calibration logic, reset test, flow | 0 failures, 0 unknown, no violation or negative slack | met | | met |
 | Output offset after calibration, 20 seeds (cal, model) | within 2 % | -0.99 to +0.18 % | -1.18 % at ff_hot | met |
 
-`.ci/run` on a clean clone of commit e72aa30 took 194 minutes of user time (28 minutes of
-wall time on 8 cores), above the 180 minutes that a 2-core machine allows; the changes
-since are listed with the `ci_user_time` item of `signoff/pending`.
+`.ci/run` on a clean clone of commit fca8c65 took 195 minutes of user time (25 minutes of
+wall time on 8 cores), above the 180 minutes that a 2-core machine allows; this stands as
+the `ci_user_time` item of `signoff/pending`.
 
 ![drawn core](doc/core_layout.png)
 
