@@ -3,19 +3,6 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model {}
 
 # gain at frequency f of a response that has died away
-proc model::gain {response f fs} {
-    set w [expr {2.0 * $measure::pi * $f / $fs}]
-    set re 0.0
-    set im 0.0
-    set n 0
-    foreach value $response {
-        set re [expr {$re + $value * cos($w * $n)}]
-        set im [expr {$im - $value * sin($w * $n)}]
-        incr n
-    }
-    expr {hypot($re, $im)}
-}
-
 proc model::settled {response} {
     set size [llength $response]
     set peak 0.0
@@ -60,7 +47,7 @@ measure::run {
         if {![model::settled $response]} {
             error "the response at code $code has not died away in [llength $response] samples"
         }
-        set gain [measure::db20 [model::gain $response $f0 $fs] "the gain at code $code"]
+        set gain [measure::db20 [measure::response_gain $response $f0 $fs] "the gain at code $code"]
         set deviation [expr {100.0 * ($f0 / ($base * ($code + 1)) - 1.0)}]
         lappend figures f0_err_pct $deviation f0_c${code}_hz $f0 gain_c${code}_db $gain q_c${code} $q
         lappend rows [format "%4d %10.2f %8.3f %8.3f %7.3f" $code $f0 $deviation $gain $q]

@@ -153,6 +153,16 @@ proc parameters::transfer {paths column first period count scale zero window} {
     dict create leak [expr {-$rate}] offset [expr {($offset + $rate * $zero) / $scale}] gain $gain
 }
 
+# the part of a period over which a transfer is read, from window_start and window_end
+proc parameters::window {options period} {
+    set window [list [measure::real [dict get $options window_start] window_start] \
+        [measure::real [dict get $options window_end] window_end]]
+    if {!([lindex $window 0] >= 0 && [lindex $window 0] < [lindex $window 1] && [lindex $window 1] <= $period)} {
+        error "the window $window does not lie within a period"
+    }
+    return $window
+}
+
 proc parameters::comparator {path} {
     set path [measure::locate $path]
     if {[catch {open $path r} channel]} {
@@ -198,11 +208,7 @@ measure::run {
     set interval [measure::positive [dict get $options interval] interval]
     set period [measure::positive [dict get $options period] period]
     set count [measure::whole [dict get $options count] count 4]
-    set window [list [measure::real [dict get $options window_start] window_start] \
-        [measure::real [dict get $options window_end] window_end]]
-    if {!([lindex $window 0] >= 0 && [lindex $window 0] < [lindex $window 1] && [lindex $window 1] <= $period)} {
-        error "the window $window does not lie within a period"
-    }
+    set window [parameters::window $options $period]
 
     set ladder [parameters::ladder [dict get $options ladder] $ladder_first $interval]
     set k [dict get $ladder k]

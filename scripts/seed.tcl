@@ -63,11 +63,7 @@ measure::run {
         set $name [measure::whole [dict get $options $name] $name 4]
     }
     set stage_count [measure::whole [dict get $options stage_count] stage_count]
-    set window [list [measure::real [dict get $options window_start] window_start] \
-        [measure::real [dict get $options window_end] window_end]]
-    if {!([lindex $window 0] >= 0 && [lindex $window 0] < [lindex $window 1] && [lindex $window 1] <= $period)} {
-        error "the window $window does not lie within a period"
-    }
+    set window [parameters::window $options $period]
 
     set output [seed::output [dict get $options output] $output_first $interval]
     set k [dict get $output k]
