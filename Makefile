@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 all: netlist
 
-CORE_SOURCES = cells/integrator.spice cells/mota.spice cells/fota.spice cells/divider.spice
+CORE_SOURCES = cells/int2.spice cells/pair.spice cells/transconductor.spice cells/follower.spice cells/divider.spice cells/inverter.spice cells/nor2.spice
 
 netlist: build/channel.spice build/core.spice
 

@@ -1,11 +1,12 @@
 * pass band and selectivity at code 31, tones at 8 kHz and 2 kHz
 .include ../build/channel.spice
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 .include load.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 iin iout vx phi1 phi2 phi1e hi hi hi hi hi lo lo lo lo hi lo comp_clk comp_out lo channel
+xdut vdd 0 iin iout vx phi1 phi2 phi1e hi hi hi hi hi lo lo lo lo hi lo comp_clk comp_out lo zero channel
 vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0

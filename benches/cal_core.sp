@@ -1,11 +1,12 @@
 * memory transfers of the core at one mismatch sample, short runs for the cal bench
 * the circuit and the runs up and down are those of the model's core deck, device for device, so
 * a sample draws the same mismatch; each run stops after its sixth reading
-.include ../cells/integrator.spice
+.include blocks.spice
 .include ../cells/bias.spice
 .include ../cells/ota.spice
 .include ../cells/code_drive.spice
 .include clocks.spice
+.include zero.spice
 .param iin=0.1u
 
 vdd vdd 0 {vdd}
@@ -16,7 +17,7 @@ vlo lo 0 0
 xbias vdd 0 vg vxr ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xbuf vdd 0 vxr vx vx ib4 ota
 xcode hi hi hi hi hi lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vdd 0 code_drive
-xdut fwd fbk vx vg ib2 phi1 phi1e phi2 lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 core
+xdut fwd fbk vx vg ib2 zero phi1 phi1e phi2 lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 core
 
 * input, 1 Mohm from a source at vx plus or minus 0.1 V, steered like the forward ladder
 vsign sign 0 1
@@ -31,7 +32,6 @@ xtia tsup 0 vx fbk tout ib5 ota
 vam tout tr 0
 xrf tr fbk 0 sky130_fd_pr__res_high_po w=1 l=55
 
-.ic v(xdut.ha2)=0.168 v(xdut.hb2)=0.168
 .control
 tran 20n 21.4u
 let feedback = i(vam)

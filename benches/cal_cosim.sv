@@ -3,7 +3,7 @@
 // the calibration engine behind one input and one output vector for ngspice's d_cosim
 module cal_cosim (
     input  logic [8:0]  in,
-    output logic [12:0] out
+    output logic [13:0] out
 );
 
     cal_engine engine (
@@ -16,7 +16,8 @@ module cal_cosim (
         .trim(out[7:3]),
         .cal_en(out[2]),
         .comp_clk(out[1]),
-        .done(out[0])
+        .done(out[0]),
+        .zero(out[13])
     );
 
 endmodule

@@ -3,7 +3,7 @@
 * the circuit is that of the model's ladder deck, device for device, so a sample draws the same
 * mismatch; the code is held at 31 and only one plus and one minus state are taken
 * direct reading
-.include ../cells/integrator.spice
+.include blocks.spice
 .param tstate=10u tfirst=20u vsig=0.08 isig=3u
 
 vdd vdd 0 {vdd}

@@ -1,13 +1,13 @@
 * power-up calibration on transistors, the engine in Icarus through d_cosim
 .include ../build/channel.spice
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
 .include load.spice
 .param trelease=20u
 
 vdd vdd 0 {vdd}
 xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 trim4
-+ cal_en comp_clk comp_out lo channel
++ cal_en comp_clk comp_out lo zero channel
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -23,10 +23,10 @@ vrstin rstin 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 abin [clkin rstin lo hi hi hi hi hi comp_out] [dclk drst dstart dc4 dc3 dc2 dc1 dc0 dcomp] tologic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 aengine [dclk drst dstart dc4 dc3 dc2 dc1 dc0 dcomp]
-+ [dk4 dk3 dk2 dk1 dk0 dt4 dt3 dt2 dt1 dt0 dcal dstrobe ddone] engine
++ [dzero dk4 dk3 dk2 dk1 dk0 dt4 dt3 dt2 dt1 dt0 dcal dstrobe ddone] engine
 .model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal/cal_cosim.vvp"]
-about [dk4 dk3 dk2 dk1 dk0 dt4 dt3 dt2 dt1 dt0 dcal dstrobe ddone]
-+ [ek4 ek3 ek2 ek1 ek0 et4 et3 et2 et1 et0 ecal estrobe done] fromlogic
+about [dzero dk4 dk3 dk2 dk1 dk0 dt4 dt3 dt2 dt1 dt0 dcal dstrobe ddone]
++ [ezero ek4 ek3 ek2 ek1 ek0 et4 et3 et2 et1 et0 ecal estrobe done] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * engine outputs into the channel through kit buffers
@@ -42,11 +42,12 @@ xbt3 et3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_4
 xbt4 et4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_4
 xbcal ecal 0 0 vdd vdd cal_en sky130_fd_sc_hd__buf_4
 xbstr estrobe 0 0 vdd vdd comp_clk sky130_fd_sc_hd__buf_4
+xbzero ezero 0 0 vdd vdd zero sky130_fd_sc_hd__buf_4
 
 .options method=gear chgtol=1e-13
 
 .control
-save i(vam) v(hi) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(comp_clk) v(done) v(xdut.co) v(vx)
+save i(vam) v(hi) v(zero) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(comp_clk) v(done) v(xdut.co) v(vx)
 tran 20n 2.2m 0 50n
 let period = 3.90625e-6
 let half = 0.5 * v(hi)[length(v(hi)) - 1]

@@ -1,8 +1,9 @@
 * transimpedance stage of the calibration at rest, its output against vx at the strobes
 * the stage is wired as in the channel with cal_en high, a1's output copy on io with its held
 * node at vx, and the comparator's inputs idle on co and vx
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}

@@ -10,3 +10,4 @@ vclk vclk 0 {vdd}
 xck1 ck1 0 0 vclk vclk phi1 sky130_fd_sc_hd__buf_4
 xck1e ck1e 0 0 vclk vclk phi1e sky130_fd_sc_hd__buf_4
 xck2 ck2 0 0 vclk vclk phi2 sky130_fd_sc_hd__buf_4
+

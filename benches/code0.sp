@@ -1,12 +1,13 @@
 * code 0 transient over 300 periods after a kick, to show that the resonator stays bounded
 .include ../build/channel.spice
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 .include load.spice
 .param tkick={20*tp}
 
 vdd vdd 0 {vdd}
-xdut vdd 0 iin iout vx phi1 phi2 phi1e lo lo lo lo lo lo lo lo lo hi lo comp_clk comp_out lo channel
+xdut vdd 0 iin iout vx phi1 phi2 phi1e lo lo lo lo lo lo lo lo lo hi lo comp_clk comp_out lo zero channel
 vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0

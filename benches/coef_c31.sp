@@ -1,7 +1,8 @@
 * integrator coefficients at code 31, loop opened by tst
 .include ../build/channel.spice
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 .include load.spice
 .param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 step=0.12u
 .include coef.spice

@@ -3,13 +3,14 @@
 * one run with the impulse up; the fit takes a level with the pole pair for the offset, because
 * a second run turned over would double the bench
 .include ../build/channel.spice
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 .include load.spice
 .param tkick={20*tp}
 
 vdd vdd 0 {vdd}
-xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 lo lo lo lo hi lo comp_clk comp_out lo channel
+xdut vdd 0 iin iout vx phi1 phi2 phi1e code0 code1 code2 code3 code4 lo lo lo lo hi lo comp_clk comp_out lo zero channel
 vhi hi 0 {vdd}
 vlo lo 0 0
 vcc comp_clk 0 0
@@ -27,7 +28,6 @@ xcs src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vin src iin 0
 
 * the hold capacitors start near vx, at the zero state, so that the start-up does not ring
-.ic v(xdut.xint1.ha1)=0.168 v(xdut.xint1.hb1)=0.168 v(xdut.xint2.ha2)=0.168 v(xdut.xint2.hb2)=0.168
 
 * gear at steps of at most 50 ns, because with the trapezoidal rule the fitted pole moves with
 * the step; chgtol is relaxed for the small nodes that switch at the clock edges

@@ -1,7 +1,7 @@
 * divider ratios at codes 0, 11, 15 and 31 under the channel's terminal voltages
 * each code is held for two states, the ladder tops at vx + vsig and then at vx - vsig, and the
 * input at +isig and then -isig, so that the difference of the two states cancels every offset
-.include ../cells/integrator.spice
+.include blocks.spice
 .param tstate=10u tfirst=20u vsig=0.08 isig=3u
 
 vdd vdd 0 {vdd}

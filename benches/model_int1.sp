@@ -2,8 +2,9 @@
 * a constant current enters a1 in phase 1 as the input ladder would deliver it, once up and
 * once down, and its charge is recorded; the state is read every period at the end of phase 2
 * in the output copy's current
-.include ../cells/integrator.spice
+.include blocks.spice
 .include clocks.spice
+.include zero.spice
 .param iin=0.1u sign=1
 
 vdd vdd 0 {vdd}
@@ -19,7 +20,7 @@ xload7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 xwvx vx 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xwvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcode hi hi hi hi hi lo on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vg vdd 0 code_drive
-xdut in sum fwd io vx vg ib0 phi1 phi1e phi2 hi on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 int1
+xdut in sum fwd io vx vg ib0 zero phi1 phi1e phi2 hi on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd 0 int1
 
 * the input ladder's top, held at vx
 vint in vx 0
@@ -41,7 +42,6 @@ xtout vdd 0 vx iout tout ib5 ota
 vam tout tr 0
 xrout tr iout 0 sky130_fd_pr__res_high_po w=1 l=55
 
-.ic v(xdut.ha1)=0.168 v(xdut.hb1)=0.168
 .control
 tran 20n 78.125u
 let output = -i(vam)

@@ -3,7 +3,7 @@
 * the code counts up from 0 to 31, each code held for two states as in the ladder bench
 * every code is read, because shares composed from single bits put code 31 0.2 % below its
 * direct reading
-.include ../cells/integrator.spice
+.include blocks.spice
 .param tstate=10u tfirst=20u vsig=0.08 isig=3u
 
 vdd vdd 0 {vdd}

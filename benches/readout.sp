@@ -3,6 +3,7 @@
 * and read in phase 2; the current that one decision resolves is the smallest test current whose
 * sign every decision gets right
 .include clocks.spice
+.include zero.spice
 .param itest=50n
 
 vdd vdd 0 {vdd}

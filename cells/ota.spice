@@ -26,7 +26,7 @@ xm10 ng vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58
 
 * class-a output, the pmos source mirrors the bias diode
 * a floating class-ab control needs two gate-source voltages below vdd, which ss at 1.4 V and 0 C does not leave
-xm11 out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 uA
+xm11 out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10 uA
 xm12 out ng vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; weak inversion, stays saturated down to 0.1 V
 
 * miller compensation

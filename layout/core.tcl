@@ -4,6 +4,7 @@ set strap_pitch 0.6
 set strap_width 0.32
 set spine_pitch 0.8
 set lead_width 0.6
+set well_gap 6.0
 
 proc um {value} {
     return [format %.3fum $value]
@@ -27,9 +28,9 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
-proc place {master x y {orient 0}} {
+proc place {master x y} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $master $orient child 0 0
+    getcell $master 0 child 0 0
     select clear
 }
 
@@ -80,26 +81,9 @@ proc read_netlist {file} {
 # the difference of the poly overhangs below (contact) and above (plain extension), on the 5 nm grid
 proc unit {model w l} {
     set name [string map {. p} ${model}_w${w}_l${l}]
-    set new [expr {[lsearch -exact [cellname list allcells] $name] < 0}]
-    if {$new} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
         load $name -silent
         box values 0 0 0 0
-    }
-
-    # the kit draws high-resistance poly at its listed widths only, but its narrowest generator takes
-    # any width and Magic extracts that as the generic device
-    # it is drawn upright and placed on its side, its end contacts centred 1.0 beyond l/2, with 0.4
-    # more room than a transistor to the ties (poly.9)
-    if {$model eq "res_high_po"} {
-        if {$new} {
-            sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
-                [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $w l $l guard 0 vias 1]]
-        }
-        return [dict create master $name orient 90 lift 0 half [expr {$l / 2.0 + 2.5}] \
-            sd [expr {$l / 2.0 + 1.0}] low -0.45 high 0.45 gate "" top 1.0 bottom -1.0]
-    }
-
-    if {$new} {
         sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
             [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]]
     }
@@ -110,7 +94,7 @@ proc unit {model w l} {
     set lift [expr {0.005 * round(($gate_to_polycont + $contact / 2.0 + [dict get $rules poly_surround] \
         - [dict get $rules gate_extension]) / 2.0 / 0.005)}]
     set gate [expr {-$w / 2.0 - $gate_to_polycont}]
-    return [dict create master $name orient 0 lift $lift \
+    return [dict create master $name lift $lift \
         half [expr {$l / 2.0 + [dict get $rules diff_extension]}] \
         sd [expr {$l / 2.0 + [dict get $rules gate_to_diffcont]}] \
         low [expr {-$w / 2.0}] high [expr {$w / 2.0}] gate $gate \
@@ -118,15 +102,16 @@ proc unit {model w l} {
         bottom [expr {$gate - $contact / 2.0 - [dict get $rules poly_surround]}]]
 }
 
-# row of devices of one kind in a ring of substrate ties, or of n-well ties in an n-well
-# sequence: schematic device names, each entry one finger of equal width (w times m over the entries),
-# ~ puts the source on the left, dummy at either end
+# row of devices of one kind in a ring of substrate ties, or of n-well ties in an n-well, or of
+# p-well ties in an isolated p-well (deep n-well in an n-well ring tied to vdd)
+# sequence: schematic device names, each entry one finger of equal width (w times m over the entries,
+# on the 5 nm grid), ~ puts the source on the left, dummy at either end
 # source and drain nets get a metal2 strap above the row and gate nets one below, except a net of
 # exactly two facing terminals of two devices, which is joined in metal1
 # returns the pieces of metal that the spines reach, {net layer y x}, in the row's coordinates, and
-# keeps each strap as {y x0 x1} in spans under the cell and {net up} or {net down}
+# keeps each unit as {name x pitch} in positions under the cell
 proc row {cell sequence} {
-    global devices uses placed spans strap_pitch strap_width fingers
+    global devices uses placed strap_pitch strap_width fingers positions isolated
 
     # units
     set units {}
@@ -138,17 +123,13 @@ proc row {cell sequence} {
         set name [string trimleft $entry ~]
         set device [dict get $devices $name]
         set model [dict get $device model]
-        if {$model eq "res_high_po"} {
-            lassign [dict get $device nodes] left right body
-            set gate ""
-        } else {
-            lassign [dict get $device nodes] left gate right body
-        }
+        lassign [dict get $device nodes] left gate right body
         if {[string index $entry 0] eq "~"} {
             lassign [list $right $left] left right
         }
         set multiplier [expr {[dict exists $device m] ? [dict get $device m] : 1}]
-        set w [format %g [expr {[dict get $device w] * $multiplier / double([dict get $fingers $name])}]]
+        set w [format %g [expr {0.005 * round([dict get $device w] * $multiplier \
+            / double([dict get $fingers $name]) / 0.005)}]]
         lappend units [dict create name $name model $model left $left gate $gate right $right body $body \
             geometry [unit $model $w [dict get $device l]]]
         dict incr placed $name
@@ -167,15 +148,15 @@ proc row {cell sequence} {
     set well [string match pfet* $model]
     set tie [expr {$well ? "vdd" : "vss"}]
 
-    # a pmos row may have a well of its own, tied to the body of its devices
-    if {$well} {
-        foreach unit $units {
-            if {[dict exists $unit body]} {
-                set tie [dict get $unit body]
-                break
-            }
+    # a row may have a well of its own, tied to the body of its devices, and an nmos row whose
+    # body is not vss is placed in an isolated p-well
+    foreach unit $units {
+        if {[dict exists $unit body]} {
+            set tie [dict get $unit body]
+            break
         }
     }
+    dict set isolated $cell [expr {!$well && $tie ne "vss"}]
     foreach unit $units {
         if {[dict get $unit model] ne $model} {
             error "$cell mixes $model and [dict get $unit model]"
@@ -198,9 +179,10 @@ proc row {cell sequence} {
                 + [dict get $geometry half]}]
         }
         lset units $i [dict replace $unit x $x]
+        dict lappend positions $cell [list [dict get $unit name] $x [expr {2 * [dict get $geometry half] + 0.32}]]
         set y [expr {-[dict get $geometry lift]}]
         box values [um $x] [um $y] [um $x] [um $y]
-        getcell [dict get $geometry master] [dict get $geometry orient] child 0 0
+        getcell [dict get $geometry master] 0 child 0 0
         identify [dict get $unit name]_$i
         select clear
         set upper [expr {max($upper, [dict get $geometry top])}]
@@ -232,6 +214,31 @@ proc row {cell sequence} {
         lappend pieces [list $tie metal2 0 [expr {$x - 0.16}]]
     }
 
+    # deep n-well with its n-well ring
+    # the ring reaches 0.4 beyond the deep n-well and 1.03 into it, which leaves about 0.6 to the
+    # p-well ties. It is tied on its left side only and 0.6 above the p-well ties, because their
+    # leads cross it at 0.
+    if {[dict get $isolated $cell]} {
+        set x0 [expr {$left - 1.7}]
+        set y0 [expr {$ring_bottom - 1.7}]
+        set x1 [expr {$right + 1.7}]
+        set y1 [expr {$ring_top + 1.7}]
+        tech unlock *
+        rect dnwell $x0 $y0 $x1 $y1
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 1.03}] [expr {$y1 + 0.4}]
+        rect nwell [expr {$x1 - 1.03}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + 1.03}]
+        rect nwell [expr {$x0 - 0.4}] [expr {$y1 - 1.03}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        box values [um [expr {$x0 + 0.315}]] [um [expr {$y0 + 0.315}]] [um [expr {$x1 - 0.315}]] [um [expr {$y1 - 0.315}]]
+        sky130::guard_ring_draw nsc nsd
+        tech revert
+        set x [expr {$x0 + 0.315}]
+        box values [um [expr {$x - 0.085}]] [um [expr {$y0 + 0.615}]] [um [expr {$x + 0.085}]] [um [expr {$y1 - 0.615}]]
+        sky130::mcon_draw vert
+        via1 $x 0.6
+        lappend pieces [list vdd metal2 0.6 [expr {$x - 0.16}]]
+    }
+
     # terminals, dummies tied to the ring
     set terminals {}
     set gates {}
@@ -252,9 +259,7 @@ proc row {cell sequence} {
         }
         lappend terminals [list [dict get $unit left] [expr {$x - $sd}] $i left] \
             [list [dict get $unit right] [expr {$x + $sd}] $i right]
-        if {[dict get $unit gate] ne ""} {
-            lappend gates [list [dict get $unit gate] $x $i]
-        }
+        lappend gates [list [dict get $unit gate] $x $i]
     }
 
     # neighbours joined in metal1
@@ -300,11 +305,18 @@ proc row {cell sequence} {
                 lappend xs $x
             }
             set xs [lsort -real $xs]
+
+            # pads of one net too close for the metal1 spacing are merged, as on a device with
+            # both terminals on one net
+            foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+                if {$xb - $xa < 0.46} {
+                    rect metal1 [expr {$xa - 0.16}] [expr {$y - 0.16}] [expr {$xb + 0.16}] [expr {$y + 0.16}]
+                }
+            }
             set x0 [expr {[lindex $xs 0] - 0.6}]
             set x1 [expr {[lindex $xs end] + 0.4}]
             rect metal2 $x0 [expr {$y - $strap_width / 2.0}] $x1 [expr {$y + $strap_width / 2.0}]
             lappend pieces [list $net metal2 $y $x0]
-            dict set spans $cell [list $net [expr {$from eq "low" ? "up" : "down"}]] [list $y $x0 $x1]
             incr k
         }
     }
@@ -351,14 +363,6 @@ proc capacitor {name left base} {
         [list $bottom metal4 $tab [expr {$left + 0.24}] $name]]
 }
 
-proc stack {cells left base} {
-    global devices pieces
-    foreach cell $cells {
-        lappend pieces {*}[capacitor $cell $left $base]
-        set base [expr {$base + [dict get $devices $cell l] + 4.4}]
-    }
-}
-
 proc prefixed {prefix sequence} {
     lmap entry $sequence {
         if {$entry eq "dummy"} {set entry} else {regsub {^(~?)} $entry "\\1$prefix"}
@@ -378,6 +382,36 @@ proc divider {prefix} {
     return [prefixed $prefix $units]
 }
 
+# capacitors stacked upward from base, left edges at left; returns the right edge of the column
+proc column {names left base} {
+    global pieces capacitors
+    set right $left
+    foreach name $names {
+        lappend pieces {*}[capacitor $name $left $base]
+        lassign [lindex $capacitors end] - - - x1 y1
+        set base [expr {$y1 + 4.4}]
+        set right [expr {max($right, $x1)}]
+    }
+    return $right
+}
+
+# common-centroid rows, one a line of the pattern with a dummy at each end
+# each letter stands for a device name prefix, numbered in order of appearance
+proc interleave {groups pattern} {
+    set count {}
+    set rows {}
+    foreach line $pattern {
+        set sequence {dummy}
+        foreach letter $line {
+            dict incr count $letter
+            lappend sequence [dict get $groups $letter][dict get $count $letter]
+        }
+        lappend sequence dummy
+        lappend rows $sequence
+    }
+    return $rows
+}
+
 if {[catch {
     drc off
     file mkdir $out
@@ -392,45 +426,47 @@ if {[catch {
         }
     }
     set placed {}
-    set spans {}
     set capacitors {}
+    set positions {}
+    set isolated {}
 
-    # rows, bottom to top; the memory devices of A2 and B2 and their copies are common-centroid
-    # the bias branches of the pair are in the sampling amplifier, the hold amplifier takes its gates
-    set sinks [concat {xm3 xm4 xm4 xm3} [lrepeat 9 xm12]]
+    # memory devices of A2 and B2, six fingers each over two rows
+    set groups {A xm_xda B xm_xdb}
+    lassign [interleave $groups {{A B B A A B} {B A A B B A}}] lower upper
+
+    # rows, bottom to top
+    set pair [concat {*}[lrepeat 8 {xm1 xm2 xm2 xm1}]]
     set rows [list \
         ladder [divider xfb_] \
-        memory {dummy xm_xa_xmi xm_xb_xmi xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi
-            xm_xa_xmi xm_xb_xmi dummy} \
-        memory_upper {dummy xcab xcba ~xcba ~xcab ~xm_xb_xmi ~xm_xa_xmi xm_xa_xmi xm_xb_xmi
-            xcab xcba dummy} \
-        switches {xm_xa_xsmi xm_xa_xsvh xm_xsoa xm_xhoa xm_xhoa xm_xsna
-            xm_xsnb xm_xhob xm_xhob xm_xsob xm_xb_xsvh xm_xb_xsmi} \
-        steering {xsba xsab xsfbc xsfba xsfbb xsfbd xti_xn xd2_xn4 xd2_xn3 xd2_xn2 xd2_xn1} \
-        logic {xti_xp xd2_xp4 xd2_xp3 xd2_xp2 xd2_xp1} \
-        sampling_sinks [prefixed xm_xs_ [concat {xmdc xmdn xmcp} $sinks]] \
-        cascodes {xm_xs_xm5 xm_xs_xm6 xm_xh_xm6 xm_xh_xm5} \
-        hold_sinks [prefixed xm_xh_ $sinks] \
-        zeros {xm_xs_xrz xm_xh_xrz} \
-        sampling_sources [prefixed xm_xs_ {xmb xmbn xmbc xmt xm11 xm11 xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1
-            xm7 xm8 xmdp xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}] \
-        hold_switches {xm_xhfa ~xm_xhfb xm_xhia ~xm_xhib} \
-        hold_inputs [prefixed xm_xh_ {xm1 xm2 xm2 xm1}] \
-        hold_sources [prefixed xm_xh_ {xmt xm11 xm11
-            xm7 xm8 xm9 xm10 xm10 xm9 xm9 xm10 xm10 xm9}]]
+        memory_lower $lower \
+        memory_upper $upper \
+        switches {xsfba xsfbb xsfbc xsfbd xm_xza xm_xzb xti_xn
+            xm_xna_xna xm_xna_xnb xm_xnb_xna xm_xnb_xnb xm_xia_xn xm_xib_xn
+            xm_xng_xna xm_xng_xnb xm_xig_xn xm_xsrn} \
+        hold {xm_xsan xm_xdan xm_xdbn xm_xsbn} \
+        gates {xti_xp ~xm_xna_xpa ~xm_xna_xpb ~xm_xnb_xpa ~xm_xnb_xpb xm_xia_xp xm_xib_xp
+            ~xm_xng_xpa ~xm_xng_xpb xm_xig_xp} \
+        transmission {xm_xsap xm_xdap xm_xdbp xm_xsbp} \
+        park xm_xsrp \
+        sinks [concat [prefixed xm_xg_ {xmdn xmcp xm3 xm4 xm4 xm3 xm3 xm4 xm4 xm3 xpa xp1 xp2}] \
+            [prefixed xm_xfa_ {xmd xmk}] [prefixed xm_xfb_ {xmd xmk}]] \
+        shifts [concat [prefixed xm_xg_ {xmdc xn3 xn4 xn5 xn6 xp7 xp8}] xm_xfa_xml xm_xfb_xml] \
+        cascodes {xm_xg_xm5 xm_xg_xm6 xm_xfa_xms xm_xfa_xms xm_xfb_xms xm_xfb_xms} \
+        follower_a {xm_xfa_xmp xm_xfa_xmf xm_xfa_xmf} \
+        follower_b {xm_xfb_xmf xm_xfb_xmf xm_xfb_xmp} \
+        bias [concat [prefixed xm_xg_ {xmb xmbn xmbc xmdp xna xn1 xn2 xn7 xn8 xp3 xp4 xp5 xp6}] \
+            [prefixed xm_xfa_ {xmb xmbd}] [prefixed xm_xfb_ {xmb xmbd}]] \
+        sources [prefixed xm_xg_ [concat xmt xmt $pair xmt xmt]] \
+        mirror [prefixed xm_xg_ {xm7 xm8 xm8 xm7 xm9 xm10 xm10 xm9}]]
 
     # spines in the channel left of the rows, from the right
-    set tracks {vss vdd vg vxb sum fbk ib phi1 phi1e phi2 phi2d tst tstb
-        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 xd2_d1 xd2_d2 xd2_d3
-        xm_xa_ni xm_xb_ni va2 vb2 ha2 hb2 nb2 oab oba ofb xm_sin xm_sout xm_hout
-        xm_vbn xm_vcn xm_vcp xm_xs_f1 xm_xs_f2 xm_xs_o1 xm_xs_ng xm_xs_cz
-        xm_xh_f1 xm_xh_f2 xm_xh_o1 xm_xh_ng xm_xh_cz xm_xh_tail}
+    set tracks {vss vdd sum vg va2 vb2 vxb fbk ib zero phi1 phi1e phi2 tst tstb
+        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 ofb ha2 hb2 xm_out
+        xm_tan xm_tap xm_tbn xm_tbp xm_gap xm_gapn xm_vbn xm_vcn xm_vcp xm_xg_f1 xm_xg_f2 xm_rest
+        xm_xfa_x xm_xfb_x xm_xg_s7 xm_xg_s8 xm_xg_tail xm_xg_gn xm_xg_gp xm_xg_na xm_xg_nb xm_xg_nc
+        xm_xg_tn xm_xg_pa xm_xg_pb xm_xg_pc xm_xg_tp xm_xfa_g xm_xfa_nb xm_xfb_g xm_xfb_nb}
 
-    # the hold amplifier's inputs are joined to their switches by short metal3 jumpers and have no
-    # spine, because their charge is shared with the held node at every switching
-    set jumpers {xm_hin xm_hfb}
-
-    # fingers of every device over all rows, because the memory array takes two
+    # fingers of every device over all rows
     set fingers {}
     foreach {cell sequence} $rows {
         foreach entry $sequence {
@@ -440,84 +476,73 @@ if {[catch {
         }
     }
 
-    # rows, the hold switches under the gates of the hold input pair
     set local {}
     foreach {cell sequence} $rows {
         dict set local $cell [row core_$cell $sequence]
     }
-    lassign [dict get $spans core_hold_switches {xm_hin up}] - a0 a1
-    lassign [dict get $spans core_hold_inputs {xm_hin down}] - b0 b1
-    set shift [dict create hold_switches [expr {0.005 * round((($b0 + $b1 - $a0 - $a1) / 2.0 \
-        - [lindex [extent core_hold_inputs] 0] + [lindex [extent core_hold_switches] 0]) / 0.005)}]]
     set pieces {}
     set origins {}
     set y 0
     set width 0
+    set beside 0
     foreach {cell sequence} $rows {
+        # rows beside a deep n-well stand further off, because it must keep 6.3 from another deep
+        # n-well and 4.5 from any other n-well
+        if {$y > 0 && ($beside || [dict get $isolated core_$cell])} {
+            set y [expr {$y + $well_gap - 1.5}]
+        }
         lassign [extent core_$cell] x0 y0 x1 y1
-        set dx [expr {[dict exists $shift $cell] ? [dict get $shift $cell] : 0}]
         load core -silent
-        place core_$cell [expr {$dx - $x0}] [expr {$y - $y0}]
-        dict set origins core_$cell [list [expr {$dx - $x0}] [expr {$y - $y0}]]
+        place core_$cell [expr {-$x0}] [expr {$y - $y0}]
+        dict set origins core_$cell [list [expr {-$x0}] [expr {$y - $y0}]]
         foreach piece [dict get $local $cell] {
             lassign $piece net layer py px
-            if {$net in $jumpers} continue
-            lappend pieces [list $net $layer [expr {$py + $y - $y0}] [expr {$px + $dx - $x0}] ""]
+            lappend pieces [list $net $layer [expr {$py + $y - $y0}] [expr {$px - $x0}] ""]
         }
         if {$cell eq "ladder"} {
             set base [expr {$y + $y1 - $y0 + 4.0}]
         } else {
-            set width [expr {max($width, $dx + $x1 - $x0)}]
+            set width [expr {max($width, $x1 - $x0)}]
         }
         set y [expr {$y + $y1 - $y0 + 1.5}]
+        set beside [dict get $isolated core_$cell]
     }
 
-    # jumpers, each from the switches' strap up to the gate strap where the two overlap
-    load core -silent
-    set taken {}
-    foreach net $jumpers {
-        set ends {}
-        foreach cell {core_hold_switches core_hold_inputs} side {up down} {
-            lassign [dict get $origins $cell] ox oy
-            set strap [list $net $side]
-            if {![dict exists $spans $cell $strap]} {
-                error "$net has no $side strap in $cell"
+    # centroids of the matched groups
+    foreach group [list [dict values $groups]] {
+        set centres {}
+        foreach prefix $group {
+            set xs {}
+            set ys {}
+            dict for {cell list} $positions {
+                lassign [dict get $origins $cell] ox oy
+                foreach spot $list {
+                    lassign $spot name x step
+                    if {[regexp "^${prefix}\\d+\$" $name]} {
+                        lappend xs [expr {$ox + $x}]
+                        lappend ys $oy
+                        set pitch $step
+                    }
+                }
             }
-            lassign [dict get $spans $cell $strap] sy s0 s1
-            lappend ends [list [expr {$sy + $oy}] [expr {$s0 + $ox}] [expr {$s1 + $ox}]]
+            set centre [list [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] \
+                [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
+            puts [format "centroid of %s: %d fingers at x %.3f um, y %.3f um" $prefix [llength $xs] {*}$centre]
+            lappend centres $centre
         }
-        lassign $ends a b
-        set x0 [expr {max([lindex $a 1], [lindex $b 1]) + 0.3}]
-        set x1 [expr {min([lindex $a 2], [lindex $b 2]) - 0.3}]
-        set x [expr {0.005 * round(($x0 + $x1) / 2.0 / 0.005)}]
-        set count 0
-        dict for {cell list} $local {
-            incr count [llength [lsearch -all -index 0 -exact $list $net]]
+        lassign $centres a b
+        set distance [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
+        if {$distance > $pitch} {
+            error [format "the centroids of %s are %.3f um apart, more than the finger pitch of %.3f um" \
+                [join $group " and "] $distance $pitch]
         }
-        if {$count != 2} {
-            error "$net leaves the hold rows"
-        }
-        if {$x1 < $x0} {
-            error "no room for the jumper of $net"
-        }
-        foreach other $taken {
-            if {abs($other - $x) < 1.0} {
-                error "the jumpers of the hold inputs are too close"
-            }
-        }
-        lappend taken $x
-        via via2 $x [lindex $a 0]
-        via via2 $x [lindex $b 0]
-        rect metal3 [expr {$x - 0.2}] [expr {[lindex $a 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $b 0] + 0.3}]
     }
 
-    # capacitors above the ladder, the hold capacitors right of the Miller capacitors and these
-    # clear of the upper hold capacitor's leads
-    set miller {xm_xs_xcm xm_xh_xcm}
-    set hold {xm_xa_xch xm_xb_xch}
-    set x [expr {$width + 12.0 + [tcl::mathfunc::max {*}[lmap cell $miller {dict get $devices $cell w}]]}]
-    stack $hold $x $base
-    stack $miller [expr {$width + 4.0}] [expr {[lindex $capacitors end 2] + 10.0}]
+    # capacitors right of the rows above the ladder
+    # the hold capacitors are stacked in the outer column, and the compensation capacitors are
+    # raised clear of the leads of the lower one, which pass underneath on their way to the channel
+    set right [column {xm_xfa_xcx xm_xfb_xcx} [expr {$width + 4.0}] [expr {$base + 20.0}]]
+    column {xm_xchb xm_xcha} [expr {$right + 6.0}] $base
     dict for {name device} $devices {
         if {![dict exists $placed $name]} {
             error "$name of the schematic is not placed"

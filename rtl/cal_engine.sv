@@ -8,7 +8,8 @@ module cal_engine (
     output logic [4:0] trim,
     output logic       cal_en,
     output logic       comp_clk,
-    output logic       done
+    output logic       done,
+    output logic       zero
 );
 
     localparam logic [7:0] SETTLE_LAST = 8'd127;
@@ -19,6 +20,7 @@ module cal_engine (
     logic [7:0] count;
     logic [2:0] bit_index;
     logic       searching;
+    logic       zero_next;
 
     assign code_out = cal_en ? 5'd31 : code_in;
 
@@ -67,6 +69,17 @@ module cal_engine (
                 end
             end
         end
+    end
+
+    // the reset sets zero as well, so the hold nodes stay at their zero state through the
+    // whole reset. The two zero periods lie inside the 128-period wait, not ahead of it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            {zero, zero_next} <= 2'b11;
+        else if (start)
+            {zero, zero_next} <= 2'b11;
+        else
+            {zero, zero_next} <= {zero_next, 1'b0};
     end
 
 endmodule

@@ -35,16 +35,7 @@ measure::run {
     }
 
     # the second state is the current of the replica sweep at the copy's own vds
-    set sweep [measure::read_table [dict get $options replica]]
-    set drains [measure::column $sweep drain]
-    set currents [measure::column $sweep current]
-    set previous -Inf
-    foreach drain $drains {
-        if {!($drain > $previous)} {
-            error "[dict get $sweep path] drain does not increase at $drain"
-        }
-        set previous $drain
-    }
+    lassign [measure::replica [dict get $options replica]] drains currents
 
     # the first state and the memories that sample with it are read at first, the
     # second state and its memories shift later, at the end of the other phase

@@ -200,6 +200,48 @@ proc measure::interpolate {times values t} {
     expr {$y0 + ($y1 - $y0) * double($t - $t0) / ($t1 - $t0)}
 }
 
+# one line "name = value" a figure, as ngspice prints a noise summary
+proc measure::read_pairs {name required} {
+    set path [locate $name]
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set values {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] || ![finite $value]} {
+            error "$path line $number is not \"name = value\": \"$line\""
+        }
+        dict set values $key [expr {double($value)}]
+    }
+    if {![dict exists $values $required]} {
+        error "$path has no $required"
+    }
+    return $values
+}
+
+# drain and current columns of a slow drain sweep of a replica device, its drain rising throughout
+proc measure::replica {path} {
+    set sweep [measure::read_table $path]
+    set drains [measure::column $sweep drain]
+    set currents [measure::column $sweep current]
+    set previous -Inf
+    foreach drain $drains {
+        if {!($drain > $previous)} {
+            error "[dict get $sweep path] drain does not increase at $drain"
+        }
+        set previous $drain
+    }
+    list $drains $currents
+}
+
 proc measure::sample {times values first period count} {
     set samples {}
     for {set k 0} {$k < $count} {incr k} {

@@ -1,32 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# one line "name = value" a figure, as ngspice prints a noise summary
-proc read_pairs {name required} {
-    set path [measure::locate $name]
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set values {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] || ![measure::finite $value]} {
-            error "$path line $number is not \"name = value\": \"$line\""
-        }
-        dict set values $key [expr {double($value)}]
-    }
-    if {![dict exists $values $required]} {
-        error "$path has no $required"
-    }
-    return $values
-}
-
 # the rms output noise of each device: a name with parts of its own below it, such as
 # its flicker and channel noise, is one device
 proc devices {values} {
@@ -71,7 +44,7 @@ measure::run {
     # still checked so that a garbled bench line fails
     measure::real [dict get $options a] a
 
-    set given [read_pairs [dict get $options conductance] conductance]
+    set given [measure::read_pairs [dict get $options conductance] conductance]
     set conductance [measure::positive [dict get $given conductance] conductance]
 
     # memory=NAME:GROUP:FILE:INSTANCE,INSTANCE...
@@ -100,7 +73,7 @@ measure::run {
         set instances [split $instances ,]
 
         set own {}
-        foreach {device volts} [devices [read_pairs $file onoise_total]] {
+        foreach {device volts} [devices [measure::read_pairs $file onoise_total]] {
             if {[owner $device $instances]} {
                 dict set own $device [expr {$volts * $volts}]
             }

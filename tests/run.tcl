@@ -834,11 +834,12 @@ try {
             lappend rows [list [expr {$t + 3.8e-6}] [expr {-0.2 * $state}] 0.168015 0.16801]
             set state [expr {(1.0 - $leak) * $state + $sign * $input + $offset}]
         }
-        write_wave $name {time feedback va2 vb2} $rows
+        write_wave $name {time state grounda groundb} $rows
     }
     transfer_wave transfer_plus.txt 1.0 0.001 1e-7 3e-9
     transfer_wave transfer_minus.txt -1.0 0.001 1e-7 3e-9
     set transfer [list period=$period first=1.8e-6 shift=1.2e-6 gain=0.2 count=20]
+    set runs_plain {fileplus=transfer_plus.txt fileminus=transfer_minus.txt}
 
     test transfer_known {
         set result [figures transfer fileplus=transfer_plus.txt fileminus=transfer_minus.txt {*}$transfer]
@@ -861,8 +862,50 @@ try {
         near [dict get $result input_na] 200.0 1e-3 input_na
     }
 
+    # a linear replica of 50 uS, so a device's current is 50 uS times its terminal below the node;
+    # b takes 0.99 of what a delivers, and the period keeps 0.999 of the state
+    proc transfer_held {name sign leak input} {
+        set state 0.0
+        set rows {}
+        for {set k 0} {$k < 30} {incr k} {
+            set t [expr {$k * $::period}]
+            set a [expr {0.168 - $state / 50e-6}]
+            set b [expr {0.168 + 0.99 * $state / 50e-6}]
+            foreach dt {1.0e-6 1.8e-6 3.0e-6 3.8e-6} {
+                lappend rows [list [expr {$t + $dt}] [expr {-0.2 * $state}] 0.168 0.168 $a $b 0.168]
+            }
+            set state [expr {(1.0 - $leak) * $state + $sign * $input}]
+        }
+        write_wave $name {time state grounda groundb helda heldb node} $rows
+    }
+    transfer_held transfer_held_plus.txt 1.0 0.001 1e-7
+    transfer_held transfer_held_minus.txt -1.0 0.001 1e-7
+    set rows {}
+    for {set k -50} {$k <= 50} {incr k} {
+        lappend rows [list [expr {$k * 0.01}] [expr {$k * 0.01 * 50e-6}]]
+    }
+    write_wave transfer_replica.txt {drain current} $rows
+    write_wave transfer_replica_falling.txt {drain current} [lreverse $rows]
+    set held {fileplus=transfer_held_plus.txt fileminus=transfer_held_minus.txt}
+
+    test transfer_gain_known {
+        set result [figures transfer {*}$held {*}$transfer replica=transfer_replica.txt]
+        near [dict get $result gain_ab_pct] -1.0 1e-3 gain_ab_pct
+        near [dict get $result gain_ba_pct] [expr {100.0 * (0.999 / 0.99 - 1.0)}] 1e-3 gain_ba_pct
+        near [dict get $result leak_pct] 0.1 1e-4 leak_pct
+        if {[dict exists [figures transfer fileplus=transfer_plus.txt fileminus=transfer_minus.txt {*}$transfer] gain_ab_pct]} {
+            error "a gain is printed without a replica"
+        }
+    }
+
+    test transfer_gain_refusals {
+        rejected_for "*drain does not increase*" transfer {*}$held {*}$transfer replica=transfer_replica_falling.txt
+        rejected_for "*cannot read*" transfer {*}$held {*}$transfer replica=absent.txt
+        rejected_for "*has no column*" transfer {*}$runs_plain {*}$transfer replica=transfer_replica.txt
+    }
+
     edit_wave transfer_minus.txt transfer_garbled.txt {lreplace $lines 12 12 " 1.0e-05  2.0e-0.8  0.168  0.168"}
-    rename_column transfer_minus.txt transfer_renamed.txt vb2
+    rename_column transfer_minus.txt transfer_renamed.txt groundb
     transfer_wave transfer_still_plus.txt 1.0 0.001 0.0 3e-9
     transfer_wave transfer_still_minus.txt -1.0 0.001 0.0 3e-9
 
@@ -888,6 +931,101 @@ try {
         }
         return $arguments
     }
+
+    # recovery: the nodes leave the 1 mV band after the release at 10 periods, sum for 7 periods
+    # and again in the 10th, fwd for 12, in either column
+    proc recovery_wave {name outs_sum outs_fwd} {
+        set rows {}
+        for {set i 0} {$i <= 50 * 8} {incr i} {
+            set t [expr {$i * $::period / 8}]
+            set k [expr {int(floor($t / $::period)) - 9}]
+            set sum [expr {$k in $outs_sum ? 2e-3 : 2e-4}]
+            set fwd [expr {$k in $outs_fwd ? -3e-3 : -3e-4}]
+            lappend rows [list $t $sum $fwd]
+        }
+        write_wave $name {time sum fwd} $rows
+    }
+    recovery_wave recovery_a.txt {1 2 3 4 5 6 7 10} {1 2 3 4 5 6 7 8 9 10 11 12}
+    recovery_wave recovery_b.txt {1 2 3 4 5 6 7 8 9 10 11 12} {1 2 3 10}
+    recovery_wave recovery_still.txt {} {}
+    recovery_wave recovery_late.txt {} {30}
+    set recovery [list release=[expr {10 * $period}] period=$period count=30]
+
+    test recovery_known {
+        set result [figures recovery {*}$recovery file=recovery_a.txt]
+        near [dict get $result periods] 12 0 "periods, fwd last"
+        set result [figures recovery {*}$recovery file=recovery_b.txt]
+        near [dict get $result periods] 12 0 "periods, sum last"
+        set result [figures recovery {*}$recovery file=recovery_still.txt]
+        near [dict get $result periods] 0 0 "periods, never out"
+        set result [figures recovery {*}$recovery file=recovery_late.txt]
+        near [dict get $result periods] 30 0 "periods, out in the last period"
+        set result [figures recovery {*}$recovery file=recovery_a.txt limit=4e-3]
+        near [dict get $result periods] 0 0 "periods, wider limit"
+    }
+
+    edit_wave recovery_a.txt recovery_garbled.txt {lreplace $lines 40 40 " 1.0e-05  2.0e-0.3  1e-4"}
+    rename_column recovery_a.txt recovery_renamed.txt fwd
+
+    test recovery_refusals {
+        rejected_for "*cannot read*" recovery {*}$recovery file=absent.txt
+        rejected_for "*line*" recovery {*}$recovery file=recovery_garbled.txt
+        rejected_for "*has no column*" recovery {*}$recovery file=recovery_renamed.txt
+        rejected_for "*outside*" recovery {*}[lreplace $recovery end end count=60] file=recovery_a.txt
+        rejected_for "*end1*" recovery {*}$recovery file=recovery_a.txt end1=5e-6
+        rejected_for "*no file*" recovery {*}$recovery
+    }
+
+    # held currents: a memory device of 50 uS, each current a sine of its own size and sign, so that
+    # a1 peaks positive and a2 negative; n1 and n2 stand at 0.168
+    proc held_wave {name scale} {
+        set rows {}
+        for {set i 0} {$i <= 170 * 4} {incr i} {
+            set t [expr {$i * $::period / 4}]
+            set wave [sine 1.0 8000 0.3 $t]
+            set currents [list [expr {6e-6 * $scale * max($wave, 0.0)}] [expr {-3e-6 * $scale * $wave}] \
+                [expr {-8e-6 * $scale * max(-$wave, 0.0)}] [expr {4e-6 * $scale * $wave}]]
+            set row [list $t [sine 3.5e-6 8000 0 $t]]
+            foreach current $currents {
+                lappend row [expr {0.168 - $current / 50e-6}]
+            }
+            lappend rows [list {*}[lrange $row 0 3] 0.168 {*}[lrange $row 4 5] 0.168]
+        }
+        write_wave $name {time iout va1 vb1 n1 va2 vb2 n2} $rows
+    }
+    held_wave held_tone.txt 0.7
+    held_wave held_full.txt 1.0
+    set rows {}
+    for {set k -40} {$k <= 40} {incr k} {
+        lappend rows [list [expr {$k * 0.01}] [expr {$k * 0.01 * 50e-6}]]
+    }
+    write_wave held_replica.txt {drain current} $rows
+    write_wave held_replica_falling.txt {drain current} [lreverse $rows]
+    write_text held_imax.txt "imax = 10e-6\n"
+    write_text held_imax_garbled.txt "imax = ten\n"
+    write_text held_imax_none.txt "current = 10e-6\n"
+    set held [list file=held_tone.txt full=held_full.txt replica=held_replica.txt imax=held_imax.txt {*}$thd]
+
+    test thd_held_currents {
+        set result [figures thd {*}$held]
+        near [dict get $result imax_ua] 10.0 1e-6 imax_ua
+        foreach {memory peak} {a1 6.0 b1 3.0 a2 8.0 b2 4.0} {
+            near [dict get $result ${memory}_peak_full_pct] [expr {10.0 * $peak}] 0.5 "${memory}_peak_full_pct"
+            near [dict get $result ${memory}_peak_pct] [expr {7.0 * $peak}] 0.5 "${memory}_peak_pct"
+        }
+        if {[dict exists [figures thd file=thd.txt {*}$thd] a1_peak_pct]} {
+            error "held currents are printed without a replica"
+        }
+    }
+
+    test thd_held_refusals {
+        rejected_for "*cannot read*" thd {*}[with $held imax held_absent.txt]
+        rejected_for "*not \"name = value\"*" thd {*}[with $held imax held_imax_garbled.txt]
+        rejected_for "*has no imax*" thd {*}[with $held imax held_imax_none.txt]
+        rejected_for "*has no column*" thd {*}[with $held full thd.txt]
+        rejected_for "*drain does not increase*" thd {*}[with $held replica held_replica_falling.txt]
+    }
+
 
     edit_wave bandpass.txt bandpass_word.txt {lreplace $lines 40 40 " 1.0e-06  abc  1.0e-06"}
     edit_wave bandpass.txt bandpass_short.txt {lreplace $lines 40 40 [lrange [lindex $lines 40] 0 1]}
@@ -1744,7 +1882,7 @@ try {
             error "the deck opens with [lrange $lines 0 2]"
         }
         set included [lsearch -all -inline $lines .include*]
-        foreach expected [list $root/cells/integrator.spice $root/cells/code_drive.spice $root/benches/clocks.spice] {
+        foreach expected [list $root/cells/steer.spice $root/cells/code_drive.spice $root/benches/clocks.spice] {
             if {".include \"$expected\"" ni $included} {
                 error "the deck does not include $expected: $included"
             }

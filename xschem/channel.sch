@@ -26,6 +26,7 @@ C {ipin.sym} -1500 520 0 0 {name=p19 lab=cal_en}
 C {ipin.sym} -1500 560 0 0 {name=p20 lab=comp_clk}
 C {opin.sym} -1440 120 0 0 {name=p21 lab=comp_out}
 C {ipin.sym} -1500 600 0 0 {name=p22 lab=tst}
+C {ipin.sym} -1500 640 0 0 {name=p23 lab=zero}
 T {ports} -1620 -120 0 0 0.4 0.4 {}
 T {bias and vx buffer} -1180 -120 0 0 0.4 0.4 {}
 C {bias.sym} -1100 0 0 0 {name=xbias}
@@ -79,6 +80,7 @@ C {lab_pin.sym} -60 40 0 1 {name=l41 sig_type=std_logic lab=io}
 C {lab_pin.sym} -260 20 0 0 {name=l42 sig_type=std_logic lab=vx}
 C {lab_pin.sym} -260 40 0 0 {name=l43 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -260 60 0 0 {name=l44 sig_type=std_logic lab=ib0}
+C {lab_pin.sym} -260 80 0 0 {name=l46z sig_type=std_logic lab=zero}
 C {lab_pin.sym} -260 100 0 0 {name=l46 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -260 120 0 0 {name=l47 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} -260 140 0 0 {name=l48 sig_type=std_logic lab=phi2}
@@ -101,6 +103,7 @@ C {lab_pin.sym} 260 0 0 0 {name=l63 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 260 20 0 0 {name=l64 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 260 40 0 0 {name=l65 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 260 60 0 0 {name=l66 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 260 80 0 0 {name=l68z sig_type=std_logic lab=zero}
 C {lab_pin.sym} 260 100 0 0 {name=l68 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 260 120 0 0 {name=l69 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 260 140 0 0 {name=l70 sig_type=std_logic lab=phi2}

@@ -19,6 +19,7 @@ L 4 80 40 100 40 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
 L 4 -100 120 -80 120 {}
 L 4 -100 140 -80 140 {}
@@ -42,6 +43,7 @@ B 5 97.5 37.5 102.5 42.5 {name=iout dir=out}
 B 5 -102.5 17.5 -97.5 22.5 {name=vxb dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vg dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=zero dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=phi1 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=phi1e dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=phi2 dir=in}
@@ -65,6 +67,7 @@ T {iout} 75 33.5 0 1 0.2 0.2 {}
 T {vxb} -75 13.5 0 0 0.2 0.2 {}
 T {vg} -75 33.5 0 0 0.2 0.2 {}
 T {ib} -75 53.5 0 0 0.2 0.2 {}
+T {zero} -75 73.5 0 0 0.2 0.2 {}
 T {phi1} -75 93.5 0 0 0.2 0.2 {}
 T {phi1e} -75 113.5 0 0 0.2 0.2 {}
 T {phi2} -75 133.5 0 0 0.2 0.2 {}

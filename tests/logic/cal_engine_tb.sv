@@ -11,7 +11,7 @@ module cal_engine_tb;
     logic start = 1'b0;
     logic [4:0] code_in = 5'd0;
     logic [4:0] code_out, trim;
-    logic cal_en, comp_clk, done, comp_out;
+    logic cal_en, comp_clk, done, comp_out, zero;
     real iin = 0.0;
     real iout;
 
@@ -59,6 +59,34 @@ module cal_engine_tb;
     always @(negedge clk)
         if (cal_en === 1'b1 && code_out !== 5'd31) code_forced = 1'b0;
 
+    // zero for two edges after a reset or a start, checked every period
+    int zero_edges = 0;
+    int zero_checks = 0;
+    int zero_high_checks = 0;
+    realtime zero_edge_time;
+
+    always @(negedge rst_n) begin
+        zero_edges = 0;
+        zero_edge_time = $realtime;
+    end
+
+    always @(posedge clk) begin
+        zero_edge_time = $realtime;
+        if (rst_n === 1'b1) zero_edges = start === 1'b1 ? 0 : zero_edges + 1;
+    end
+
+    // a reset can be applied at this same negative edge, so the check waits for it to settle
+    always @(negedge clk) begin
+        logic expected;
+        #1 expected = rst_n !== 1'b1 || zero_edges < 2;
+        check(zero === expected, $sformatf("zero %b at edge %0d after a reset or start", zero, zero_edges));
+        zero_checks++;
+        if (expected) zero_high_checks++;
+    end
+
+    always @(zero)
+        check($realtime == zero_edge_time, $sformatf("zero changed to %b between clock edges", zero));
+
     // a sign-only search ends on the highest code at which the output still
     // sinks, so the residual lies within one DAC step below the comparator's
     // threshold, and the next code up would make the output source
@@ -94,7 +122,8 @@ module cal_engine_tb;
         end
         if (by_reset) begin
             rst_n = 1'b0;
-            #(PERIOD / 4) rst_n = 1'b1;
+            #(PERIOD / 8) check(zero === 1'b1, {name, ": zero low during reset"});
+            #(PERIOD / 8) rst_n = 1'b1;
         end else begin
             start = 1'b1;
             @(negedge clk) start = 1'b0;
@@ -170,6 +199,8 @@ module cal_engine_tb;
         @(negedge clk) start = 1'b0;
         repeat (300) @(negedge clk);
         calibrate("restart during calibration", 1'b0, 5'd7, -330e-9, 0.0, 0.0);
+
+        check(zero_high_checks >= 4 && zero_checks > zero_high_checks, "zero was not checked high and low");
 
         $display("failures = %0d", failures);
         $finish(0);

@@ -4,14 +4,14 @@ module reset_tb;
 
     logic clk, rst_n, start, comp_out;
     logic [4:0] code_in, code_out, trim;
-    logic cal_en, comp_clk, done;
+    logic cal_en, comp_clk, done, zero;
     int unknown_outputs = 0;
 
     cal_engine engine (.*);
 
     task automatic count_unknown(input string when);
-        logic [12:0] outputs;
-        outputs = {code_out, trim, cal_en, comp_clk, done};
+        logic [13:0] outputs;
+        outputs = {code_out, trim, cal_en, comp_clk, done, zero};
         for (int index = 0; index < $bits(outputs); index++)
             if ($isunknown(outputs[index])) begin
                 unknown_outputs++;

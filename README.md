@@ -100,20 +100,24 @@ leg of ten units, which sets the input coefficient a = 0.468.
 | cal_en | in | powers the calibration stage, routes iout into it, holds iin at vx and forces the code to 31 |
 | comp_clk, comp_out | in, out | comparator strobe and decision |
 | tst | in | sends the resonator feedback and damping ladders to vx for the coefficient benches |
+| zero | in | sets every hold node to its zero-state voltage while high |
 
 ## Calibration logic
 
 `cal_engine` trims the output offset by successive approximation. It runs after every
 reset and again on a `start` pulse. It raises cal_en, which holds the input at vx, routes
-iout into the transimpedance stage and forces the code to 31, and sets trim to 16. After
-128 clock periods it tests the five trim bits from the top, 65 periods a bit: 64 for the
-channel to settle on the trial code and one for the comparator strobe. A bit is kept when
-the comparator finds that the output still sinks current. After the last bit cal_en
-falls, the user's code returns, and trim and done hold until the next start or reset. A
-search takes 128 + 5 x 65 = 453 periods, 1.77 ms at 256 kHz. Because the comparator
-gives only a sign, the search ends on the highest code at which the output still sinks,
-so the residual lies within one step (50 nA, 1 % of full scale) below zero, plus the
-comparator offset.
+iout into the transimpedance stage and forces the code to 31, and sets trim to 16. It also
+raises zero, which sets every hold node of the channel to its zero-state voltage. zero is
+high during a reset and falls at the second rising edge of clk after the release. A start
+pulse raises it for two clock periods from the edge that takes the pulse. After 128 clock
+periods, counted from the rise of cal_en and including those of zero, it tests the five
+trim bits from the top, 65 periods a bit: 64 for the channel to settle on the trial code
+and one for the comparator strobe. A bit is kept when the comparator finds that the output
+still sinks current. After the last bit cal_en falls, the user's code returns, and trim
+and done hold until the next start or reset. A search takes 128 + 5 x 65 = 453 periods,
+1.77 ms at 256 kHz. Because the comparator gives only a sign, the search ends on the
+highest code at which the output still sinks, so the residual lies within one step
+(50 nA, 1 % of full scale) below zero, plus the comparator offset.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -127,6 +131,7 @@ comparator offset.
 | cal_en | out | high from reset or start until the last bit |
 | comp_clk | out | comparator strobe, high for the last period of each bit |
 | done | out | high after the last bit until the next start or reset |
+| zero | out | registered, high in reset until the second rising edge of clk after release, and for two periods from the edge that takes start |
 
 The model (`model/biquad.sv`) runs in Icarus Verilog 13 (`iverilog -g2012`). It takes
 its parameters from a file named by `+params=FILE` and stops on a missing, repeated or
@@ -149,7 +154,7 @@ sign-off's header and netlist, with the drawn core extracted:
 
 The logic bench runs the engine on the model with nominal parameters, over output offsets
 of both signs, the end codes, comparator offsets, a full-scale old state of either sign and
-a user code of 0.
+a user code of 0. It compares zero with its expected level at every clock period.
 
 The cal bench runs once for each of 20 mismatch seeds at each corner. For its seed it runs
 short versions of the same block decks in one ngspice process (`benches/cal_*.sp`,
