@@ -39,7 +39,7 @@ xdac vdd 0 trim0 trim1 trim2 trim3 trim4 dout ib6 trim_dac
 vdac dout io 0
 
 * io as in the channel, with a1's output copy to its held node at vx and the calibration switch open
-xcout vx vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xcout vx vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsc io lo vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xso io hi iout 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

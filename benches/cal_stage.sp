@@ -22,7 +22,7 @@ xwvx vx 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xwvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * io with a1's output copy, the output switch open and the calibration switch closed
-xcout vx vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xcout vx vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xso io lo vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsc io hi sc 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

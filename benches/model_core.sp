@@ -33,6 +33,9 @@ xtia tsup 0 vx fbk tout ib5 ota
 vam tout tr 0
 xrf tr fbk 0 sky130_fd_pr__res_high_po w=1 l=55
 
+* gear, because the trapezoidal rule rings from step to step on the memory nodes
+.options method=gear
+
 .control
 tran 20n 78.125u
 let feedback = i(vam)

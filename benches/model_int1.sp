@@ -42,6 +42,9 @@ xtout vdd 0 vx iout tout ib5 ota
 vam tout tr 0
 xrout tr iout 0 sky130_fd_pr__res_high_po w=1 l=55
 
+* gear, because the trapezoidal rule rings from step to step on the memory nodes
+.options method=gear
+
 .control
 tran 20n 78.125u
 let output = -i(vam)

@@ -41,11 +41,11 @@ vtopc held tc 0
 vtopr held tr 0
 
 * memory device of a memory in hold, its node on vx
-xmem nm tm hm vg lo vdd 0 memory
+xmem nm vg tm 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 vmem nm vx 0
 
 * output copy of a1, through the output switch into a virtual ground at vx
-xcout tc vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=10 m=5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xcout tc vg io 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xsc io lo vx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xso io hi iout 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtout vdd 0 vx iout too ib7 ota
@@ -98,7 +98,7 @@ xrin rin gin 0 sky130_fd_pr__res_high_po w=1 l=55
 xrcal tr vx 0 sky130_fd_pr__res_high_po w=0.35 l=401
 
 * the memory device at the top of its range, its held side on vdd
-xsat ns vdd hs vg lo vdd 0 memory
+xsat ns vg vdd 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 vsat ns vx 0
 
 .options method=gear

@@ -28,16 +28,16 @@ xcs iin vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .control
 save v(xdut.sum) v(xdut.fwd) v(vx) v(xdut.vg)
 tran 20n 187.5u 0 50n uic
-let sum = v(xdut.sum) - v(vx)
-let fwd = v(xdut.fwd) - v(vx)
-linearize sum fwd
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt sum fwd
 let ground = v(vx)
 let ground_final = ground[length(ground) - 1]
 let gate = v(xdut.vg)
 let gate_final = gate[length(gate) - 1]
 echo "vx_v = $&ground_final"
 echo "vg_v = $&gate_final"
+let sum = v(xdut.sum) - v(vx)
+let fwd = v(xdut.fwd) - v(vx)
+linearize sum fwd
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt sum fwd
 .endc

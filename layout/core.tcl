@@ -460,8 +460,10 @@ if {[catch {
         mirror [prefixed xm_xg_ {xm7 xm8 xm8 xm7 xm9 xm10 xm10 xm9}]]
 
     # spines in the channel left of the rows, from the right
+    # the hold nodes and the transconductor's output run apart, each between static code
+    # lines, because the output's swing coupled into the held node is a state-dependent error
     set tracks {vss vdd sum vg va2 vb2 vxb fbk ib zero phi1 phi1e phi2 tst tstb
-        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 ofb ha2 hb2 xm_out
+        on0 ha2 on1 on2 hb2 on3 on4 xm_out off0 off1 off2 off3 off4 ofb
         xm_tan xm_tap xm_tbn xm_tbp xm_gap xm_gapn xm_vbn xm_vcn xm_vcp xm_xg_f1 xm_xg_f2 xm_rest
         xm_xfa_x xm_xfb_x xm_xg_s7 xm_xg_s8 xm_xg_tail xm_xg_gn xm_xg_gp xm_xg_na xm_xg_nb xm_xg_nc
         xm_xg_tn xm_xg_pa xm_xg_pb xm_xg_pc xm_xg_tp xm_xfa_g xm_xfa_nb xm_xfb_g xm_xfb_nb}
