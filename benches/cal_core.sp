@@ -36,7 +36,7 @@ xrf tr fbk 0 sky130_fd_pr__res_high_po w=1 l=55
 .options method=gear
 
 .control
-tran 20n 21.4u
+tran 20n 25.3u
 let feedback = i(vam)
 let charge = integ(i(vinj))
 linearize feedback charge
@@ -46,7 +46,7 @@ wrdata core_plus.txt feedback charge
 
 * the sign is altered in place, because a reset would load the extracted core again
 alter vsign dc=-1
-tran 20n 21.4u
+tran 20n 25.3u
 let feedback = i(vam)
 let charge = integ(i(vinj))
 linearize feedback charge

@@ -15,7 +15,7 @@ module cal_model;
     logic start = 1'b0;
     logic [4:0] code_in = 5'd31;
     logic [4:0] code_out, trim;
-    logic cal_en, comp_clk, done, comp_out;
+    logic cal_en, comp_clk, done, comp_out, zero;
     real iin = 0.0;
     real iout;
 

@@ -22,10 +22,13 @@ vin src iin 0
 * at most 50 ns read up to 0.3 dB lower than 30 ns, which the time of the whole run allows
 .options method=gear chgtol=1e-13
 
-* replica of a memory device, apart from the channel
+* replica of a memory device, apart from the channel: in the second run its drain is ramped
+* slowly with its source and gate at the mean vx and vg of the first run, and each device's
+* current is read from its own terminal voltages through that ramp; the clipping current is
+* the device's with its terminal 20 mV above ground
 vrg rg 0 1.2
 vrs rs 0 0.17
-vrd rd 0 0
+vrd rd 0 pwl(0 -0.3 0.625m 0.6)
 xreplica rd rg rs 0 sky130_fd_pr__nfet_01v8 w=1.25 l=12 m=6 mult=6 ad=0.36 as=0.36 pd=3.08 ps=3.08
 vcx cx 0 0.17
 vclip clip 0 0.02
@@ -50,11 +53,17 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt iout va1 vb1 n1 va2 vb2 n2
 
-* full scale for 160 periods and two cycles of the tone, for the held currents only
+* full scale for 96 periods and two cycles of the tone, for the held currents only
 alterparam amplitude=5u
 reset
-save i(vam) v(xdut.xint1.va1) v(xdut.xint1.vb1) v(xdut.sum) v(xdut.xint2.va2) v(xdut.xint2.vb2) v(xdut.fwd)
-tran 20n 0.875m 0 50n
+alter vrg dc = $gate
+alter vrs dc = $ground
+alter vcx dc = $ground
+save i(vam) v(xdut.xint1.va1) v(xdut.xint1.vb1) v(xdut.sum) v(xdut.xint2.va2) v(xdut.xint2.vb2) v(xdut.fwd) v(rd) v(rs) i(vrd) i(vclip)
+tran 20n 0.625m 0 50n
+meas tran clip avg i(vclip) from=0.1m to=0.6m
+let imax = abs(clip)
+echo "imax = $&imax" > imax.txt
 let iout = -i(vam)
 let va1 = v(xdut.xint1.va1)
 let vb1 = v(xdut.xint1.vb1)
@@ -62,19 +71,9 @@ let n1 = v(xdut.sum)
 let va2 = v(xdut.xint2.va2)
 let vb2 = v(xdut.xint2.vb2)
 let n2 = v(xdut.fwd)
-linearize iout va1 vb1 n1 va2 vb2 n2
-wrdata full.txt iout va1 vb1 n1 va2 vb2 n2
-
-* replica of a memory device at the mean vg and vx of the first run: its current against its
-* terminal, and its clipping current with the terminal 20 mV above ground
-alter vrg dc = $gate
-alter vrs dc = $ground
-alter vcx dc = $ground
-op
-let imax = abs(i(vclip))
-echo "imax = $&imax" > imax.txt
-dc vrd -0.3 0.6 0.002
 let drain = v(rd) - v(rs)
 let current = i(vrd)
+linearize iout va1 vb1 n1 va2 vb2 n2 drain current
+wrdata full.txt iout va1 vb1 n1 va2 vb2 n2
 wrdata replica.txt drain current
 .endc

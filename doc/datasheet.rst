@@ -30,17 +30,21 @@ Block diagram
    calibration: io into an auto-zeroed transimpedance stage (400 kohm) and a StrongARM
    comparator, read by cal_engine
 
-Each integrator is a memory pair. One sampling amplifier and one hold amplifier serve
-both memories of a pair, so each amplifier's offset enters the two transfers of the pair
-with opposite signs and cancels every period. The two integrators close the loop
+Each integrator is a second-generation memory pair: the devices of A and B sit on one
+summing node, which one transconductor holds at vx in both phases. The transconductor's
+output is the hold capacitor (40 pF) of the memory that samples, and a source follower
+drives that device's terminal from it, so the follower lies inside the sampling loop. The
+memory that holds delivers its own current into the node where the other samples it, so
+the transconductor's offset and the charge that its switches leave cancel in every period.
+The two integrators close the loop
 
 ::
 
    s1(n+1) = s1(n) / (1 + alpha/Q) + alpha (a x(n) + s2(n))
    s2(n+1) = s2(n) - alpha s1(n+1)
 
-with alpha = k (code + 1)/32, k = 0.194 (ladder unit 1.25/10.45 against a memory device of
-five 1.25/10 fingers) and a = 0.468.
+with alpha = k (code + 1)/32, k = 0.191 (ladder unit 1.25/10.45 against a memory device of
+six 1.25/12 fingers) and a = 0.468.
 
 Ports
 -----

@@ -219,3 +219,69 @@ specification's SM integrator. The findings and what was done:
      - hid a miss of the core offset row at tt
      - The bench integrates with gear, which agrees with itself between 20 and 10 ns.
      - bench ``transfer``
+   * - The holding device loads the summing node with about gms, so the feedback factor
+       of a sampling memory is at most 0.5 (finding 14).
+     - blocks the dynamic range row
+     - The noise bench rebuilds each memory with the holding memory of its pair on the same
+       node and prints its feedback factor: 0.42 to 0.53 at tt. Each memory samples 3.5 to
+       4.3 nA against the line of 1.0 nA, and the estimate is 48.6 to 49.6 dB over the
+       three corners (signoff run of commit b6fd096, schematic). The sinks of the folded
+       cascode give the largest shares. Not met.
+     - bench ``noise``
+   * - The follower's white noise is stored at the end of the sample and is present again in
+       delivery, so it counts twice (finding 15).
+     - blocks the supply current or dynamic range row
+     - The follower is a flipped follower of 4 uA with a plain follower beside it, about
+       10 uA a memory, in the supply sum. The noise bench does not yet count its noise twice.
+     - bench ``noise``, ``idd`` (155.4 uA at tt, signoff run of commit b6fd096)
+   * - A single-stage transconductor of gain 300 lets the pair grow by 1.3 % a period, and a
+       unity buffer leaves no room for cascodes (finding 16).
+     - blocks the function and low-code centre frequency rows
+     - The follower shifts the level by about 0.5 V, and both cascodes of the transconductor
+       are regulated. The loop bench prints the lowest gain of each sampling loop over the
+       held range: 92.3 dB at ff_hot, at least 106 dB at ss_cold (signoff run of commit
+       b6fd096), above the project row of 86 dB. See the note on the transconductor's gain.
+     - bench ``loop`` (row ``transconductor_gain``), ``transfer``
+   * - The first-generation settling line does not fit a pair whose memories start from
+       their own value (finding 17).
+     - degrades the dynamic range
+     - The transfer bench prints the gain of the a-to-b and b-to-a transfers and the leak a
+       period. The leak is set by the state-dependent charge that the transconductor's
+       output carries and by how far each sample settles; see the notes on the leak of the
+       second-generation pair and on the output's coupling to the hold nodes.
+     - bench ``transfer`` (both configurations), ``transfer_int1``
+   * - The hold nodes start near 0 V, so every device starts near its clipping current, and
+       a search that starts too early decides on the ringing (finding 18).
+     - blocks the calibration run; a recovery row on the state would fail
+     - The engine's zero output holds every hold node on the transconductor and every
+       terminal on its node for two periods after reset and at every start, which sets
+       each memory to its zero state; the 128-period wait is kept. Recovery is stated on
+       the summing nodes. After a +2 then -2 times full-scale overload the nodes are back
+       within 1 mV in 2 periods at code 0 and 38 at code 31 at ss_cold, where the loops'
+       settling of the large ringing states is slow (signoff run of commit b6fd096). Not met.
+     - bench ``recovery`` at ss_cold, ``startup_channel``, bench ``logic``
+   * - Gain and recovery were stated over twice full scale, which a held range of 1.6 times
+       full scale does not have (finding 19).
+     - blocks a row
+     - The gain row runs over the held range up to the clipping current, taken with the
+       device's terminal 20 mV above ground (13.7 uA at ss_cold); recovery starts from the
+       clipped states that the overload leaves.
+     - bench ``loop``, ``recovery``
+   * - A class-A follower at the least-noise current cuts off at full scale at A1, whose
+       terminal carries 2.2 times the device current (finding 20).
+     - blocks the THD and supply rows
+     - The follower sinks through a flipped follower whose sink sees no fixed current, and
+       sources through a plain follower beside it, both with their body on the terminal in
+       an isolated well. At ss_cold it sinks 130 uA with its terminal at 20 mV and sources
+       47.5 uA at the saturation edge of the device, against 45.2 uA needed (block runs of
+       the follower while it was designed). The thd bench prints each memory's peak held
+       current against its clipping current at 70 % and at full scale.
+     - bench ``thd``, ``idd``
+   * - The trim found at code 31 leaves at code 0 about 160 times the offset a period of
+       integrator 2 (finding 21).
+     - degrades the trimmed offset at code 0
+     - The offset a period of the extracted core alone is +0.06 nA at tt, -0.18 nA at ff_hot
+       and +0.03 nA at ss_cold (transfer bench of signoff/core.toml on the working tree after
+       commit b6fd096, with the hold nodes and output routed apart). The offset at codes 0 and
+       15 after trim is not printed yet.
+     - bench ``transfer``

@@ -108,10 +108,14 @@ proc unit {model w l} {
 # on the 5 nm grid), ~ puts the source on the left, dummy at either end
 # source and drain nets get a metal2 strap above the row and gate nets one below, except a net of
 # exactly two facing terminals of two devices, which is joined in metal1
-# returns the pieces of metal that the spines reach, {net layer y x}, in the row's coordinates, and
-# keeps each unit as {name x pitch} in positions under the cell
+# a net of apart and the nets it is kept from are stacked lowest first in the order of their last
+# taps, with vss straps on either side of it and on top; when the sequence keeps the taps of each of
+# them together, no riser of one crosses the strap of another
+# returns the pieces of metal that the spines reach, {net layer y x}, in the row's coordinates, a vss
+# shield with the nets beside it as a fifth element, and keeps each unit as {name x pitch} in positions
+# under the cell
 proc row {cell sequence} {
-    global devices uses placed strap_pitch strap_width fingers positions isolated
+    global devices uses placed strap_pitch strap_width fingers positions isolated apart
 
     # units
     set units {}
@@ -285,6 +289,31 @@ proc row {cell sequence} {
             lappend up $net
         }
     }
+
+    # nets kept apart
+    foreach {net others} $apart {
+        set near [lmap other $others {if {$other in $up} {set other} else continue}]
+        if {$net ni $up || ![llength $near]} continue
+        set last {}
+        foreach name [concat $net $near] {
+            dict set last $name [tcl::mathfunc::max {*}[lmap terminal \
+                [lsearch -all -inline -index 0 -exact $terminals $name] {lindex $terminal 1}]]
+        }
+        set stack {}
+        foreach {name position} [lsort -real -stride 2 -index 1 $last] {
+            if {$name eq $net && [llength $stack]} {
+                lappend stack shield
+            }
+            lappend stack $name
+            if {$name eq $net} {
+                lappend stack shield
+            }
+        }
+        if {[lindex $stack end] ne "shield"} {
+            lappend stack shield
+        }
+        set up [concat $stack [lmap name $up {if {$name in $stack} continue else {set name}}]]
+    }
     set down {}
     foreach gate $gates {
         if {[lindex $gate 0] ni $down} {
@@ -296,6 +325,12 @@ proc row {cell sequence} {
         set k 0
         foreach net $nets {
             set y [expr {$y0 + $k * $step}]
+            if {$net eq "shield"} {
+                rect metal2 $left [expr {$y - $strap_width / 2.0}] $right [expr {$y + $strap_width / 2.0}]
+                lappend pieces [list vss metal2 $y $left [lsearch -all -inline -not -exact $nets shield]]
+                incr k
+                continue
+            }
             set xs {}
             foreach tap [lsearch -all -inline -index 0 -exact $taps $net] {
                 lassign $tap - x i
@@ -341,8 +376,9 @@ proc mim {w l} {
 }
 
 # capacitor with both plates led out to the left on metal4, the bottom plate through a metal3 tab
-# both leads leave near the lower edge, so that a capacitor further left may sit higher up
-proc capacitor {name left base} {
+# both leads leave near the lower edge, so that a capacitor further left may sit higher up, unless
+# lead gives the height of the top plate's lead
+proc capacitor {name left base {lead {}}} {
     global devices placed capacitors
     set device [dict get $devices $name]
     lassign [dict get $device nodes] top bottom
@@ -356,7 +392,7 @@ proc capacitor {name left base} {
     lappend capacitors [list $name $left $base [expr {$x + $x1}] [expr {$y + $y1}]]
     dict incr placed $name
 
-    set tab [expr {$y - $l / 2.0 + 2.0}]
+    set tab [expr {$lead eq "" ? $y - $l / 2.0 + 2.0 : $lead - 4.0}]
     rect metal3 $left [expr {$tab - 0.5}] [expr {$left + 2.1}] [expr {$tab + 0.5}]
     via via3 [expr {$left + 0.4}] $tab
     return [list [list $top metal4 [expr {$tab + 4.0}] [expr {$x + [dict get $cap top]}] $name] \
@@ -382,12 +418,13 @@ proc divider {prefix} {
     return [prefixed $prefix $units]
 }
 
-# capacitors stacked upward from base, left edges at left; returns the right edge of the column
-proc column {names left base} {
+# capacitors stacked upward from base, left edges at left, with the lead heights of some in leads;
+# returns the right edge of the column
+proc column {names left base {leads {}}} {
     global pieces capacitors
     set right $left
     foreach name $names {
-        lappend pieces {*}[capacitor $name $left $base]
+        lappend pieces {*}[capacitor $name $left $base [expr {[dict exists $leads $name] ? [dict get $leads $name] : ""}]]
         lassign [lindex $capacitors end] - - - x1 y1
         set base [expr {$y1 + 4.4}]
         set right [expr {max($right, $x1)}]
@@ -443,10 +480,10 @@ if {[catch {
         switches {xsfba xsfbb xsfbc xsfbd xm_xza xm_xzb xti_xn
             xm_xna_xna xm_xna_xnb xm_xnb_xna xm_xnb_xnb xm_xia_xn xm_xib_xn
             xm_xng_xna xm_xng_xnb xm_xig_xn xm_xsrn} \
-        hold {xm_xsan xm_xdan xm_xdbn xm_xsbn} \
+        hold {xm_xdbn ~xm_xsbn xm_xsan xm_xdan} \
         gates {xti_xp ~xm_xna_xpa ~xm_xna_xpb ~xm_xnb_xpa ~xm_xnb_xpb xm_xia_xp xm_xib_xp
             ~xm_xng_xpa ~xm_xng_xpb xm_xig_xp} \
-        transmission {xm_xsap xm_xdap xm_xdbp xm_xsbp} \
+        transmission {xm_xdbp ~xm_xsbp xm_xsap xm_xdap} \
         park xm_xsrp \
         sinks [concat [prefixed xm_xg_ {xmdn xmcp xm3 xm4 xm4 xm3 xm3 xm4 xm4 xm3 xpa xp1 xp2}] \
             [prefixed xm_xfa_ {xmd xmk}] [prefixed xm_xfb_ {xmd xmk}]] \
@@ -467,6 +504,9 @@ if {[catch {
         xm_tan xm_tap xm_tbn xm_tbp xm_gap xm_gapn xm_vbn xm_vcn xm_vcp xm_xg_f1 xm_xg_f2 xm_rest
         xm_xfa_x xm_xfb_x xm_xg_s7 xm_xg_s8 xm_xg_tail xm_xg_gn xm_xg_gp xm_xg_na xm_xg_nb xm_xg_nc
         xm_xg_tn xm_xg_pa xm_xg_pb xm_xg_pc xm_xg_tp xm_xfa_g xm_xfa_nb xm_xfb_g xm_xfb_nb}
+
+    # the transconductor's output is kept from the hold nodes
+    set apart {xm_out {ha2 hb2}}
 
     # fingers of every device over all rows
     set fingers {}
@@ -498,8 +538,8 @@ if {[catch {
         place core_$cell [expr {-$x0}] [expr {$y - $y0}]
         dict set origins core_$cell [list [expr {-$x0}] [expr {$y - $y0}]]
         foreach piece [dict get $local $cell] {
-            lassign $piece net layer py px
-            lappend pieces [list $net $layer [expr {$py + $y - $y0}] [expr {$px - $x0}] ""]
+            lassign $piece net layer py px owner
+            lappend pieces [list $net $layer [expr {$py + $y - $y0}] [expr {$px - $x0}] $owner]
         }
         if {$cell eq "ladder"} {
             set base [expr {$y + $y1 - $y0 + 4.0}]
@@ -541,10 +581,13 @@ if {[catch {
     }
 
     # capacitors right of the rows above the ladder
-    # the hold capacitors are stacked in the outer column, and the compensation capacitors are
-    # raised clear of the leads of the lower one, which pass underneath on their way to the channel
+    # the hold capacitors are stacked in the outer column, and the compensation capacitors are raised
+    # so that their leads run clear of the memory array
+    # the lower hold capacitor is led out level with the cascodes, inside the span of its spine,
+    # because a lead at its lower edge would carry the spine down past the straps of the switches
     set right [column {xm_xfa_xcx xm_xfb_xcx} [expr {$width + 4.0}] [expr {$base + 20.0}]]
-    column {xm_xchb xm_xcha} [expr {$right + 6.0}] $base
+    column {xm_xchb xm_xcha} [expr {$right + 6.0}] $base \
+        [dict create xm_xchb [lindex [dict get $origins core_cascodes] 1]]
     dict for {name device} $devices {
         if {![dict exists $placed $name]} {
             error "$name of the schematic is not placed"
@@ -563,19 +606,49 @@ if {[catch {
         }
     }
 
-    # spines
-    load core -silent
+    # spine positions
+    set spines {}
+    set spans {}
     set k 0
     foreach net $tracks {
+        set ys [lsort -real [lmap piece [lsearch -all -inline -index 0 -exact $pieces $net] {lindex $piece 2}]]
+        if {[llength $ys] < 2 && $net ni $ports} continue
+        dict set spines $net [expr {-2.0 - $k * $spine_pitch}]
+        dict set spans $net [list [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}]]
+        incr k
+    }
+
+    # a static code line is drawn over the whole length of its neighbours, because a line cut short
+    # leaves the spines on either side of it facing each other
+    set order [dict keys $spines]
+    set reach $spans
+    foreach net [lsearch -all -inline -regexp $order {^o(n|ff)\d$}] {
+        set index [lsearch -exact $order $net]
+        lassign [dict get $spans $net] y0 y1
+        foreach neighbour [lrange $order [expr {max(0, $index - 1)}] [expr {$index + 1}]] {
+            lassign [dict get $spans $neighbour] low high
+            set y0 [expr {min($y0, $low)}]
+            set y1 [expr {max($y1, $high)}]
+        }
+        dict set reach $net [list $y0 $y1]
+    }
+
+    # spines, with a shield strap reaching as far left as the straps beside it
+    load core -silent
+    dict for {net xs} $spines {
         set list [lsearch -all -inline -index 0 -exact $pieces $net]
         set port [lsearch -exact $ports $net]
-        if {[llength $list] < 2 && $port < 0} continue
-        set xs [expr {-2.0 - $k * $spine_pitch}]
         set ys {}
         foreach piece $list {
             lassign $piece - layer y x owner
             if {$layer eq "metal2"} {
-                rect metal2 [expr {$xs - 0.2}] [expr {$y - $strap_width / 2.0}] [expr {$x + 0.3}] [expr {$y + $strap_width / 2.0}]
+                set start $xs
+                foreach other $owner {
+                    if {[dict exists $spines $other]} {
+                        set start [expr {min($start, [dict get $spines $other])}]
+                    }
+                }
+                rect metal2 [expr {$start - 0.2}] [expr {$y - $strap_width / 2.0}] [expr {$x + 0.3}] [expr {$y + $strap_width / 2.0}]
                 via via2 $xs $y
             } else {
                 foreach capacitor $capacitors {
@@ -590,14 +663,14 @@ if {[catch {
             lappend ys $y
         }
         set ys [lsort -real $ys]
-        rect metal3 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$xs + 0.2}] [expr {[lindex $ys end] + 0.3}]
+        lassign [dict get $reach $net] y0 y1
+        rect metal3 [expr {$xs - 0.2}] $y0 [expr {$xs + 0.2}] $y1
         if {$port >= 0} {
             box values [um [expr {$xs - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
                 [um [expr {$xs + 0.2}]] [um [expr {[lindex $ys 0] + 0.1}]]
             label $net c metal3
             port make [expr {$port + 1}]
         }
-        incr k
     }
 
     load core -silent

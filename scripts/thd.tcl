@@ -16,7 +16,7 @@ proc peak_current {table terminal node first shift period count drains currents}
 
 measure::run {
     set options [measure::arguments $argv {file period first count out bin} \
-        {harmonics 15 full {} fullcount 64 replica {} imax imax.txt shift 1.96e-6}]
+        {harmonics 15 full {} fullfirst {} fullcount 64 replica {} imax imax.txt shift 1.96e-6}]
     set period [measure::positive [dict get $options period] period]
     set first [measure::real [dict get $options first] first]
     set count [measure::whole [dict get $options count] count]
@@ -42,10 +42,12 @@ measure::run {
         set imax [measure::positive [dict get [measure::read_pairs [dict get $options imax] imax] imax] imax]
         set full [measure::read_table [dict get $options full]]
         set fullcount [measure::whole [dict get $options fullcount] fullcount]
+        set fullfirst [expr {[dict get $options fullfirst] eq "" ? $first : \
+            [measure::real [dict get $options fullfirst] fullfirst]}]
         lappend figures imax_ua [expr {1e6 * $imax}]
         foreach {memory terminal node} {a1 va1 n1 b1 vb1 n1 a2 va2 n2 b2 vb2 n2} {
             set tone [peak_current $table $terminal $node $first $shift $period $count $drains $currents]
-            set top [peak_current $full $terminal $node $first $shift $period $fullcount $drains $currents]
+            set top [peak_current $full $terminal $node $fullfirst $shift $period $fullcount $drains $currents]
             lappend figures ${memory}_peak_pct [expr {100.0 * $tone / $imax}] \
                 ${memory}_peak_full_pct [expr {100.0 * $top / $imax}]
         }

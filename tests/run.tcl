@@ -1016,6 +1016,9 @@ try {
         if {[dict exists [figures thd file=thd.txt {*}$thd] a1_peak_pct]} {
             error "held currents are printed without a replica"
         }
+        set result [figures thd {*}$held fullfirst=[expr {10 * $period}] fullcount=32]
+        near [dict get $result a2_peak_full_pct] 80.0 0.5 "a2_peak_full_pct from an earlier window"
+        rejected_for "*outside*" thd {*}$held fullfirst=[expr {150 * $period}]
     }
 
     test thd_held_refusals {

@@ -167,7 +167,7 @@ a user code of 0. It compares zero with its expected level at every clock period
 The cal bench runs once for each of 20 mismatch seeds at each corner. For its seed it runs
 short versions of the same block decks in one ngspice process (`benches/cal_*.sp`,
 `scripts/cal.tcl`, `scripts/seed.tcl`): the output copy and the divider at code 31, the
-memory pair of the extracted core over six readings in each polarity, the trim DAC at
+memory pair of the extracted core over four readings in each polarity from the fourth period, after the zero state, the trim DAC at
 every code, the comparator's offset by halving, and the offset of the transimpedance stage
 at the strobe. Integrator 1 takes the gain, leak and offset of the core's memory pair,
 which is the same circuit, so that a run stays within its share of the CI time. The divider ratios at the other codes are scaled from code 31, because the
@@ -178,35 +178,40 @@ in % of full scale.
 
 ## Results
 
-Every row of the specification at every corner, with the source of each figure, is in
-the datasheet, `doc/datasheet.rst`. Its channel figures come from the
-`signoff run signoff/biquad.toml` inside `.ci/run` on a clean clone of commit e41d578
-(the agreement row from commit fca8c65) over tt (1.6 V, 27 C), ss_cold
-(1.4 V, 0 C, passives high) and ff_hot (1.8 V, 70 C, passives low), with the drawn core
-extracted in every channel bench and the other blocks from their schematics; model figures
-come from the model with parameters from block runs at the same corner. The dynamic range
-is an estimate from .noise with sampled kT/C folding. In short:
+The figures below come from one `signoff run signoff/biquad.toml` on commit b6fd096 over tt
+(1.6 V, 27 C), ss_cold (1.4 V, 0 C, passives high) and ff_hot (1.8 V, 70 C, passives low),
+with the drawn core extracted in every channel bench and the other blocks from their
+schematics; model figures come from the model with parameters from block runs at the same
+corner. The core figures come from `signoff run signoff/core.toml` on the extracted core
+alone, after the hold nodes and the transconductor's output were routed apart (the working
+tree after b6fd096), and so do the THD, the trimmed offset at ss_cold, the coefficients at
+code 0 and the mismatch rows of the core, whose benches were run again on that drawing. The dynamic range is an estimate from .noise with sampled kT/C
+folding. The datasheet, `doc/datasheet.rst`, still gives the figures of the first-generation
+pair; every missed row stands in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Pass-band gain at 8 kHz, code 31 | -1 to +1 dB | +0.02 dB | -1.56 dB at ss_cold | missed at ss_cold |
-| Gain at 2 kHz, code 31 | -20 to -15 dB | -18.03 dB | -18.16 dB at ss_cold | met |
-| THD, 8 kHz at 70 % of full scale | at most -46 dB | -52.3 dB | -35.6 dB at ss_cold | missed at ss_cold |
-| Supply ripple at the output | at most -40 dBFS | -67.6 dBFS | -58.3 dBFS at ss_cold | met |
-| Supply current | at most 160 uA at tt | 156.1 uA | | met |
-| Dynamic range, estimate | at least 60 dB | 39.3 dB | 38.4 dB at ss_cold | missed |
-| Coefficients at codes 15 and 31, both integrators | within 3 % | -0.53 to +0.20 % | -2.02 % at ff_hot | met |
-| Coefficients at code 0 | within 3 % | -11.1 % (integrator 2) | -17.1 % at ff_hot | missed |
-| Centre frequency at all 32 codes (model) | within 5 % | +6.8 % at code 0 | no value at ff_hot (growing poles) | missed |
-| Model against transistors at code 31 | within 2 % | +0.09 % | +0.40 % at ss_cold | met |
-| Stability of every amplifier loop | 60 deg, 10 dB | | 75.1 deg, 11.6 dB | met |
-| Core leak and offset a period (extracted) | 0.02 %, 0.6 nA | +0.17 %, +1.95 nA | +0.51 % at ss_cold | missed |
+| Pass-band gain at 8 kHz, code 31 | -1 to +1 dB | +0.23 dB | +0.28 dB at ff_hot | met |
+| Gain at 2 kHz, code 31 | -20 to -15 dB | -17.83 dB | -17.69 dB | met |
+| Supply ripple at the output | at most -40 dBFS | | -57.8 dBFS at ss_cold | met |
+| Supply current | at most 160 uA at tt | 155.4 uA | | met |
+| Dynamic range, estimate | at least 60 dB | 49.0 dB | 48.6 dB at ss_cold | missed |
+| Coefficients of integrator 2 at codes 15 and 31 | within 3 % | -0.26 to -0.06 % | -1.10 % at ss_cold | met |
+| Coefficients of integrator 1 at codes 15 and 31 | within 3 % | -2.75 to -2.61 % | -5.25 % at ss_cold | missed at ss_cold |
+| Coefficients at code 0 | within 3 % | -3.6 % and +15.9 % | +94 % at ff_hot (integrator 2) | missed |
+| THD, 8 kHz at 70 % of full scale | at most -46 dB | -39.1 dB | -26.6 dB at ss_cold | missed at tt and ss_cold |
+| Output offset after calibration, 20 seeds (cal, model) | within 2 % | | +8.9 % at ss_cold | missed at ss_cold |
+| Memory pair under mismatch, 10 samples (core) | 0.6 nA, 0.02 % | -2.53 to +1.19 nA, +0.002 to +0.013 % | | offset missed |
+| Centre frequency at all 32 codes (model) | within 5 % | | -4.0 % at ss_cold | met |
+| Centre frequency at code 11 (transistors) | within 5 % | -2.34 % | -4.17 % at ss_cold | met |
+| Model against transistors at code 31 | within 2 % | | +0.78 % at ss_cold | met |
+| Stability of every amplifier loop | 60 deg, 10 dB | | 77.3 deg, 12.5 dB | met |
+| Transconductor gain over the held range | at least 86 dB | | 92.3 dB at ff_hot | met |
+| Recovery from a 2 x full-scale overload, ss_cold | at most 20 periods | | 38 periods at code 31 | missed |
+| Channel start-up, summing nodes within 1 mV | at most 20 periods | | 8 periods at ss_cold | met |
+| Core leak a period (extracted) | within 0.02 % | +0.006 % | +0.106 % at ss_cold | missed at ss_cold |
+| Core offset a period (extracted) | within 0.6 nA | +0.06 nA | -0.18 nA at ff_hot | met |
 | Calibration logic, reset test, flow | 0 failures, 0 unknown, no violation or negative slack | met | | met |
-| Output offset after calibration, 20 seeds (cal, model) | within 2 % | -0.99 to +0.18 % | -1.18 % at ff_hot | met |
-
-`.ci/run` on a clean clone of commit fca8c65 took 195 minutes of user time (25 minutes of
-wall time on 8 cores), above the 180 minutes that a 2-core machine allows; this stands as
-the `ci_user_time` item of `signoff/pending`.
 
 ![drawn core](doc/core_layout.png)
 
