@@ -142,6 +142,11 @@ of user time.
 Results
 -------
 
+The tables and curves of this section, and the calibration run above, were made on the
+first-generation memory pair, which the second-generation pair has replaced; they describe
+that design and not the present one. The figures of the present design, with the runs that
+made them, are in the results table of the README and in ``signoff/pending``.
+
 The figures below come from the ``signoff run signoff/biquad.toml`` inside ``.ci/run`` on a
 clean clone of commit e41d578 (the agreement row from the same run on commit fca8c65, which
 put that bench back on the full block extraction) over the three corners, with the drawn core extracted in every channel bench and the
