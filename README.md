@@ -189,6 +189,11 @@ code 0 and the mismatch rows of the core, whose benches were run again on that d
 folding. The datasheet, `doc/datasheet.rst`, still gives the figures of the first-generation
 pair; every missed row stands in `signoff/pending`.
 
+`.ci/run` on a clean clone of commit 6b02772 with an empty HOME ended in SIGNOFF OPEN on
+both configurations, with 109 measurement tests passed, and took 343.7 minutes of user
+time (51 minutes of wall time on 8 cores), above the 180 minutes that a 2-core machine
+allows; this stands as the `ci_user_time` item of `signoff/pending`.
+
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Pass-band gain at 8 kHz, code 31 | -1 to +1 dB | +0.23 dB | +0.28 dB at ff_hot | met |
