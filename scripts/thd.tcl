@@ -2,8 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # largest current that a memory device carries at the ends of both phases over the window, read
 # from its terminal against its node through the replica sweep
-proc peak_current {table terminal node first shift period count drains currents} {
-    set times [measure::timebase $table]
+proc peak_current {table times terminal node first shift period count drains currents} {
     set largest 0.0
     foreach start [list $first [expr {$first - $shift}]] {
         foreach held [measure::sample $times [measure::column $table $terminal] $start $period $count] \
@@ -41,13 +40,14 @@ measure::run {
         lassign [measure::replica [dict get $options replica]] drains currents
         set imax [measure::positive [dict get [measure::read_pairs [dict get $options imax] imax] imax] imax]
         set full [measure::read_table [dict get $options full]]
+        set fulltimes [measure::timebase $full]
         set fullcount [measure::whole [dict get $options fullcount] fullcount]
         set fullfirst [expr {[dict get $options fullfirst] eq "" ? $first : \
             [measure::real [dict get $options fullfirst] fullfirst]}]
         lappend figures imax_ua [expr {1e6 * $imax}]
         foreach {memory terminal node} {a1 va1 n1 b1 vb1 n1 a2 va2 n2 b2 vb2 n2} {
-            set tone [peak_current $table $terminal $node $first $shift $period $count $drains $currents]
-            set top [peak_current $full $terminal $node $fullfirst $shift $period $fullcount $drains $currents]
+            set tone [peak_current $table $times $terminal $node $first $shift $period $count $drains $currents]
+            set top [peak_current $full $fulltimes $terminal $node $fullfirst $shift $period $fullcount $drains $currents]
             lappend figures ${memory}_peak_pct [expr {100.0 * $tone / $imax}] \
                 ${memory}_peak_full_pct [expr {100.0 * $top / $imax}]
         }

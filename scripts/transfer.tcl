@@ -20,6 +20,7 @@ measure::run {
     foreach run {plus minus} sign {1.0 -1.0} {
         set table [measure::read_table [dict get $options file$run]]
         set times [measure::timebase $table]
+        set tables($run) [list $table $times]
         set state [measure::sample $times [measure::column $table state] $first $period $count]
         set ground_b [measure::sample $times [measure::column $table groundb] $first $period $count]
         set ground_a [measure::sample $times [measure::column $table grounda] \
@@ -58,8 +59,7 @@ measure::run {
         set delivered {}
         set taken {}
         foreach run {plus minus} {
-            set table [measure::read_table [dict get $options file$run]]
-            set times [measure::timebase $table]
+            lassign $tables($run) table times
             foreach a [measure::sample $times [measure::column $table helda] $first $period $count] \
                     b [measure::sample $times [measure::column $table heldb] $first $period $count] \
                     node [measure::sample $times [measure::column $table node] $first $period $count] {
